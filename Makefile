@@ -1,0 +1,63 @@
+# capwidth -- build and test. `make test` is what CI runs; `make demo` simulates the whole circuit.
+# Every simulation goes through signoff's simulator, which supplies the kit's models and corners.
+
+CONFIG   := signoff/capwidth.toml
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIM      := signoff sim $(CONFIG)
+CORNERS  := tt,slow,fast
+
+.PHONY: all test unit lock signoff pending demo own rin leak buflag servo trim windup comp glue stmux slopes seq clean
+
+all: test
+
+# The project's own tests, then the sign-off of every configuration, then what is still open.
+test: unit signoff pending
+
+unit:
+	tclsh tests/pwmeas_test.tcl
+	$(MAKE) seq
+
+seq:
+	mkdir -p build/seq
+	iverilog -g2012 -o build/seq/seq_tb.vvp rtl/capwidth_seq.sv tb/seq_tb.sv
+	vvp -n build/seq/seq_tb.vvp
+
+lock:
+	signoff lock
+
+signoff:
+	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
+
+pending:
+	@echo "== signoff/pending: what is not met or not built yet"
+	@grep -vE '^[[:space:]]*(#|$$)' signoff/pending || echo "(none)"
+
+# The whole circuit at typical over the sensor's pressure range: pressure, CX and pulse width.
+demo:
+	$(SIM) demo --corner tt
+
+# Own runs beside the rows (results recorded in docs/own-runs.md).
+own: rin leak buflag servo trim windup
+rin:
+	$(SIM) rin --corner $(CORNERS)
+leak:
+	$(SIM) leak --corner fast
+buflag:
+	$(SIM) buflag --corner $(CORNERS)
+servo:
+	$(SIM) servo --corner $(CORNERS)
+trim:
+	$(SIM) trim --corner $(CORNERS)
+windup:
+	$(SIM) windup --corner tt
+comp:
+	$(SIM) comp --corner $(CORNERS)
+glue:
+	$(SIM) glue --corner tt
+stmux:
+	$(SIM) stmux --corner tt
+slopes:
+	$(SIM) slopes --corner tt
+
+clean:
+	rm -rf build
