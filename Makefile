@@ -6,7 +6,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM      := signoff sim $(CONFIG)
 CORNERS  := tt,slow,fast
 
-.PHONY: all test unit lock signoff pending demo own rin leak buflag servo trim windup comp glue stmux slopes seq clean
+.PHONY: all test unit cosim lock signoff pending demo own rin leak buflag servo trim windup comp glue stmux slopes seq clean
 
 all: test
 
@@ -22,10 +22,16 @@ seq:
 	iverilog -g2012 -o build/seq/seq_tb.vvp rtl/capwidth_seq.sv tb/seq_tb.sv
 	vvp -n build/seq/seq_tb.vvp
 
+# The sequencer as ngspice's d_cosim runs it (benches/selftest.sp, benches/own/seq_cosim.sp).
+cosim: build/seq/capwidth_seq_cosim.vvp
+build/seq/capwidth_seq_cosim.vvp: rtl/capwidth_seq.sv benches/seq_cosim_top.sv
+	mkdir -p build/seq
+	iverilog -g2012 -o $@ rtl/capwidth_seq.sv benches/seq_cosim_top.sv
+
 lock:
 	signoff lock
 
-signoff:
+signoff: cosim
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
 pending:
@@ -33,7 +39,7 @@ pending:
 	@grep -vE '^[[:space:]]*(#|$$)' signoff/pending || echo "(none)"
 
 # The whole circuit at typical over the sensor's pressure range: pressure, CX and pulse width.
-demo:
+demo: cosim
 	$(SIM) demo --corner tt
 
 # Own runs beside the rows (results recorded in docs/own-runs.md).
@@ -58,6 +64,8 @@ stmux:
 	$(SIM) stmux --corner tt
 slopes:
 	$(SIM) slopes --corner tt
+seqcosim: cosim
+	$(SIM) seqcosim --corner tt
 
 clean:
 	rm -rf build

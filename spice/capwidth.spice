@@ -15,6 +15,7 @@
 .include rbuf.spice
 .include ramp.spice
 .include stmux.spice
+.include ca_in.spice
 .include ca.spice
 .include cmfb.spice
 .include ca_core.spice

@@ -1,0 +1,71 @@
+capwidth leak: differential leakage current of the CA at its inputs and outputs (R4), fast corner
+* ca_core with all bias on, the steered sink currents set to zero (their lines stay connected
+* through the switches), no sensor current (VS at rest), in the three static steering states
+* A (CK = 1, SIM = 1), B (CK = 0, SIM = 1) and C (CK = 0, SIM = 0), EQ off. A bench servo holds
+* vd at 0 with a differential current only; that current is the leakage on CI (on a symmetric
+* schematic: junction and off-switch leakage, plus any systematic imbalance). leak_ci_pa is the
+* largest on CI; leak_pa is that referred to the inputs (x 2, the gain 1/2), the figure held
+* to 7 pA. vos_mv = v(INX) - v(INR) in state A (the summing nodes' mismatch, for mismatch runs).
+* The sinks' own drain junctions in ramp/mdac/pdac are not in this bench.
+.include ../../spice/ca_core.spice
+.param vdd=1.8
+.options num_threads=1
+VDD vdd 0 {vdd}
+IBCA vdd ibca 100n
+IBCM vdd ibcm 100n
+VCK ck0 0 {vdd}
+VCKB ckb0 0 0
+VSIM sim0 0 {vdd}
+VSIMB simb0 0 0
+RCK ck0 ck 1k
+RCKB ckb0 ckb 1k
+RSIM sim0 sim 1k
+RSIMB simb0 simb 1k
+VEQ eq 0 0
+VEQB eqb 0 {vdd}
+VVS vs 0 0.85
+CX vs inx 0.48p
+CR vs inr 0.19p
+CPX inx 0 1p
+CPR inr 0 1p
+IDI idi 0 0
+IIM im 0 0
+IPD iped 0 0
+XCORE vdd 0 ck ckb sim simb eq eqb inx inr idi im iped ibca ibcm outp outn ca_core
+CLP outp 0 20f
+CLN outn 0 20f
+EPK perr 0 vol='1e-6*(0-(v(outp)-v(outn)))'
+RPK perr pflt 1e6
+CPK pflt 0 1
+GPK 0 outp cur='10*v(pflt)'
+GPN outn 0 cur='10*v(pflt)'
+.control
+set num_threads=1
+op
+let ia = -10*v(pflt)*1e12
+let vos_mv = 1000*(v(inx)-v(inr))
+print vos_mv
+set ias = "$&ia"
+alter VCK dc=0
+alter VCKB dc=$&vdd
+op
+let ib = -10*v(pflt)*1e12
+set ibs = "$&ib"
+alter VSIM dc=0
+alter VSIMB dc=$&vdd
+op
+let ic = -10*v(pflt)*1e12
+let leak_a_pa = $ias
+let leak_b_pa = $ibs
+let leak_c_pa = ic
+let leak_ci_pa = abs(leak_a_pa)
+if abs(leak_b_pa) > leak_ci_pa
+  let leak_ci_pa = abs(leak_b_pa)
+end
+if abs(leak_c_pa) > leak_ci_pa
+  let leak_ci_pa = abs(leak_c_pa)
+end
+let leak_pa = 2*leak_ci_pa
+print leak_a_pa leak_b_pa leak_c_pa leak_ci_pa leak_pa
+.endc
+.end

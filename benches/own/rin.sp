@@ -1,0 +1,60 @@
+capwidth rin: input resistance of INX and INR including MODn (R2/R3), at 10 Hz
+* ca_core in a static phase (CK = 1: INX on P through MODn, INR on N; SIM = 0 so that IM sits on
+* N), bench sinks 25 / 10 / 4 nA, the sensor's largest currents as DC (11.5 nA into INX, 4.6 nA
+* into INR): P then carries the smallest common-gate current, 38.5 nA, the highest Rin.
+* vd is held near 0 by a slow bench servo (differential current only). An AC current of 1 A
+* (small-signal) into each input in turn; Rin = |v(in)| at 10 Hz. rin_kohm is the larger.
+.include ../../spice/ca_core.spice
+.param vdd=1.8
+.options num_threads=1
+VDD vdd 0 {vdd}
+IBCA vdd ibca 100n
+IBCM vdd ibcm 100n
+VCK ck 0 {vdd}
+VCKB ckb 0 0
+VSIM sim 0 0
+VSIMB simb 0 {vdd}
+VEQ eq 0 0
+VEQB eqb 0 {vdd}
+VVS vs 0 0.85
+CX vs inx 0.48p
+CR vs inr 0.19p
+CPX inx 0 1p
+CPR inr 0 1p
+IDCX 0 inx 11.5n
+IDCR 0 inr 4.6n
+IACX 0 inx DC 0 AC 1
+IACR 0 inr DC 0 AC 0
+IDI idi 0 25n
+IIM im 0 10n
+IPD iped 0 4n
+XCORE vdd 0 ck ckb sim simb eq eqb inx inr idi im iped ibca ibcm outp outn ca_core
+CLP outp 0 20f
+CLN outn 0 20f
+EPK perr 0 vol='1e-6*(0-(v(outp)-v(outn)))'
+RPK perr pflt 1e6
+CPK pflt 0 1
+GPK 0 outp cur='10*v(pflt)'
+GPN outn 0 cur='10*v(pflt)'
+.control
+set num_threads=1
+op
+let vinx_v = v(inx)
+let vinr_v = v(inr)
+print vinx_v vinr_v
+ac lin 1 10 10
+let rx = abs(v(inx))/1000
+set rxs = "$&rx"
+alter IACX acmag=0
+alter IACR acmag=1
+ac lin 1 10 10
+let rr = abs(v(inr))/1000
+let rin_x_kohm = $rxs
+let rin_r_kohm = rr
+let rin_kohm = rin_x_kohm
+if rin_r_kohm > rin_x_kohm
+  let rin_kohm = rin_r_kohm
+end
+print rin_x_kohm rin_r_kohm rin_kohm
+.endc
+.end

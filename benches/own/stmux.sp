@@ -1,0 +1,56 @@
+stmux -- both modes of the self-test multiplexer (own bench)
+* VS_INT is an ideal 0.6 V triangle (rise in CK = 1, fall in CK = 0), VTOP an ideal DC level at
+* its top. CK 20 kHz through 1 kOhm with 5 ns edges, rises at 20, 70, 120, 170 us. TEST rises at
+* 110 us (mid-period) and must act only at the CK rise at 120 us. Load on VS: the sensor at full
+* scale (CX 0.48 pF, CR 0.19 pF) onto INX/INR, 1 pF of pin on VS, INX and INR, the current
+* amplifier's inputs as 50 kOhm. Prints tq_us (when Q changes), lag0_ns (VS behind VS_INT
+* mid-fall, TEST = 0), vt_hold_mv (VT off VTOP, TEST = 0), lag1_ns (VT behind VS_INT, TEST = 1),
+* vs_hold_mv (VS off VTOP, TEST = 1).
+.param vdd=1.8
+.options num_threads=1
+
+VDD vdd 0 {vdd}
+Vck cks 0 PULSE(0 {vdd} 20u 5n 5n 24.995u 50u)
+Rck cks ck 1k
+Vtest tests 0 PWL(0 0 110u 0 110.005u {vdd})
+Rtest tests test 1k
+Vvs vsint 0 PULSE({vdd-0.9} {vdd-0.3} 20u 25u 25u 1n 50u)
+Vtop vtop 0 {vdd-0.3}
+
+XS vdd 0 test ck vsint vtop vs vt inx inr stmux
+
+Cx vs inx 0.48p
+Cr vs inr 0.19p
+Cpv vs 0 1p
+Cpx inx 0 1p
+Cpr inr 0 1p
+Rx inx 0 50k
+Rr inr 0 50k
+
+.control
+set num_threads=1
+tran 5n 200u
+let vh = v(vdd)/2
+let e0 = v(vs)-v(vsint)
+let e1 = v(vt)-v(vsint)
+let g0 = v(vt)-v(vtop)
+let g1 = v(vs)-v(vtop)
+meas tran tq when v(xs.q)=v(vdd)/2 cross=1 td=100u
+let tq_us = tq * 1e6
+meas tran d0 find e0 at=57.5u
+meas tran h0 max g0 from=30u to=100u
+meas tran h0n min g0 from=30u to=100u
+meas tran d1 find e1 at=157.5u
+meas tran h1 max g1 from=130u to=200u
+meas tran h1n min g1 from=130u to=200u
+let lag0_ns = d0 / 24e3 * 1e9
+let lag1_ns = d1 / 24e3 * 1e9
+let vt_hold_mv = max(abs(h0), abs(h0n)) * 1e3
+let vs_hold_mv = max(abs(h1), abs(h1n)) * 1e3
+print tq_us
+print lag0_ns
+print vt_hold_mv
+print lag1_ns
+print vs_hold_mv
+.endc
+.end
