@@ -12,6 +12,7 @@
 set wr_singlescale
 set wr_vecnames
 foreach t 27 -40 -10 55 85
+  alterparam tic = $t
   reset
   option temp = $t
   save v(out)

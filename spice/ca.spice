@@ -4,9 +4,11 @@
 *
 * Ports (docs/blocks.md): VDD VSS CK CKB SIM SIMB EQ EQB INX INR IDI IM IPED IB_CA VCMFB OUTP OUTN
 *   INX, INR  sensor inputs (low impedance, about 0.5 V)
-*   IDI, IM, IPED  drains of NMOS sinks in ramp/mdac/pdac, steered here onto P or N:
+*   IDI, IM, IPED  drains of NMOS sinks in ramp/mdac/pdac, steered here onto the P or N side:
 *     IDI to N while CK = 1, to P while CK = 0; IM to P while SIM = 1, to N while SIM = 0;
-*     IPED to N while CK = 1, to the dump node while CK = 0.
+*     IPED to N while CK = 1, to the dump node while CK = 0. IDI and IPED join the summing
+*     nodes P/N; IM joins the P/N side's mirror diode DP/DN through a cascode (see below),
+*     which gives the same sign and gain. The IM port sits at 0.44 to 0.58 V over the corners.
 *   IB_CA     100 nA sourced in by bias, received in an NMOS diode
 *   VCMFB     gate line of the output sinks, driven by cmfb
 *   OUTP/OUTN outputs onto CI; vd = v(OUTP) - v(OUTN)
@@ -19,9 +21,13 @@
 *   0.58 V over the corners, input bias 50 nA a side from strong-inversion sinks, output
 *   range about 0.5 V to VDD - 0.5 V, output resistance of several GOhm (leak time with
 *   CI >= 100 T), 100 nA from IB_CA and about 0.45 uA from VDD.
-* Departure from the plan: the regulated input (booster + common-gate device) is the leaf
+* Departures from the plan: the regulated input (booster + common-gate device) is the leaf
 *   cell ca_in, its loop closed here by the wires GOP and GON, so that benches/input.sp
-*   can open it.
+*   can open it. IM is steered into the mirror diodes DP/DN, not into the summing nodes
+*   (docs/blocks.md says "summing node"; ports, signs and gain are unchanged): its edge comes
+*   with OUT, as little as 3 us before the CK rise at full scale, too close for the input loop
+*   to settle before MODn swaps the sensor pins (whole-circuit nl at tt: last step 12 % short).
+*   12.5 nA more from VDD for the IM cascode's bias.
 
 .subckt ca VDD VSS CK CKB SIM SIMB EQ EQB INX INR IDI IM IPED IB_CA VCMFB OUTP OUTN
 
@@ -71,10 +77,28 @@ XMRP INR CKB P VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42
 * ---- steering switches after MODn (minimum size; P and N see the same junctions) ----
 XDIN IDI  CK   N    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XDIP IDI  CKB  P    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIMP IM   SIM  P    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIMN IM   SIMB N    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPDN IPED CK   N    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPDD IPED CKB  DUMP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* ---- IM steering: at the mirror diodes DP/DN, not at the summing nodes ----
+* IM is the only current switched at a time set by OUT, which can come a few us before the CK
+* rise. Steered at P/N, its step disturbed the regulated input for ~10 us (P - N up to 7 mV), and
+* MODn then swapped the sensor pins (1.2 to 1.5 pF each) while they were off their settled level:
+* about 5 fC a period moved between the halves at full scale, a 12 % short last step. Steered
+* into the diodes, it adds to the same mirror current with the same sign and gain (I(DP) = I(CG)
+* + IM while SIM = 1) and never passes the input loop. IMC, a cascode on the IM port, holds the
+* mdac's output at 0.50 V at tt, 0.58 V at slow, 0.44 V at fast (mdac wants 0.35 to 0.7 V)
+* while DP/DN move 1.05 to 1.17 V (tt).
+* switches: low-Vt, minimum size (sources at IMC, about 1.1 V: Vgs ~0.7 V when on)
+XIMP imc  SIM  DP   VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIMN imc  SIMB DN   VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* cascode: low-Vt, L 1 for output resistance; its gate VBIM sets the IM port at VBIM - Vgs
+XIMC imc  VBIM IM   VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* VBIM: 12.5 nA PMOS unit into a std-Vt diode over a low-Vt diode: 0.95 V at tt, 1.13 V at
+* slow (the cascode keeps 0.14 V across it there, DP at 0.72 V) and 0.79 V at fast
+XBIMS VBIM VBP  VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBIM1 VBIM VBIM bim1 VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XBIM2 bim1 bim1 VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * dummy, always off: gives P the junction that XPDN gives N (leakage and charge balance)
 XPDP DUMP VSS  P    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 

@@ -5,14 +5,19 @@
 *   OT    offset trim, offset binary, OT0 the LSB, static pins
 *   IPED  sink at 0.35 to 0.7 V (a summing node of ca, or its dump node, via a switch)
 *
-* Function: Iped = Iu (OT + 3), Iu = 0.021 IM (about 208 pA at GT = 8), so code 16 gives 0.4 IM.
+* Function: Iped = Iu (OT + 1), Iu = 0.021 IM (about 208 pA at GT = 8), so code 16 gives 0.36 IM,
+* 0.5 us less pedestal than the plan's 0.4 IM: the whole circuit adds about +0.35 us at tt that is
+* not in Iped/IM (dI is 0.54 % larger in CK = 1 than in CK = 0, +0.29 us; ca's output
+* conductance, +0.06 us), so two fixed units fewer centre the pedestal at the typical codes. The
+* trim's reach moves by the same two codes (code 0: about -27 % FS, code 31: about +19.5 % FS
+* before that offset). Departure from the plan (docs/failures.md).
 * Since the units hang on IM's own gate line, the gain trim moves IM and Iped together and the
 * pedestal (Iped/IM) stays put.
 *
 * Units: eight of mdac's own unit (nfet_01v8 1/4, the last one 1/8) in series, in the same model
 * bin as mdac's unit; in weak inversion with its low Vds a series stack carries more than L scaling
 * says, so the count was set on the trim bench: Iu = 0.021 IM. (A single 0.42/12 device gave
-* 0.039 IM: narrow-width and bin effects; seven 1/4 in series gave 0.0254 IM.) Each set (3 fixed units; 1, 2, 4, 8, 16 switched) has
+* 0.039 IM: narrow-width and bin effects; seven 1/4 in series gave 0.0254 IM.) Each set (1 fixed unit; 1, 2, 4, 8, 16 switched) has
 * its own lvt cascode at the current density of mdac's cascodes, so the bottoms sit at mdac's V(Y)
 * and the ratio holds over 0.35 to 0.7 V at IPED. The switches sit at the top of each set (drain
 * side, std Vt, L = 1, two in series): an off set's cascode pulls the stack's bottom to ~0 V, and
@@ -24,7 +29,7 @@
 
 .subckt pdac VDD VSS IMU OT0 OT1 OT2 OT3 OT4 IPED
 
-* ---- set F: 3 unit(s) always on (the +3 of Iped = Iu (OT + 3)) ----
+* ---- set F: 1 unit always on (the +1 of Iped = Iu (OT + 1)) ----
 XPF_0_0 YPF IMU SF_0_1 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit: 8 in series of mdac's unit 1/4 (the last 1/8): 0.021 IM, measured
 XPF_0_1 SF_0_1 IMU SF_0_2 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XPF_0_2 SF_0_2 IMU SF_0_3 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
@@ -33,23 +38,7 @@ XPF_0_4 SF_0_4 IMU SF_0_5 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd
 XPF_0_5 SF_0_5 IMU SF_0_6 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XPF_0_6 SF_0_6 IMU SF_0_7 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XPF_0_7 SF_0_7 IMU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XPF_1_0 YPF IMU SF_1_1 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit
-XPF_1_1 SF_1_1 IMU SF_1_2 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XPF_1_2 SF_1_2 IMU SF_1_3 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XPF_1_3 SF_1_3 IMU SF_1_4 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XPF_1_4 SF_1_4 IMU SF_1_5 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XPF_1_5 SF_1_5 IMU SF_1_6 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XPF_1_6 SF_1_6 IMU SF_1_7 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XPF_1_7 SF_1_7 IMU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XPF_2_0 YPF IMU SF_2_1 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit
-XPF_2_1 SF_2_1 IMU SF_2_2 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XPF_2_2 SF_2_2 IMU SF_2_3 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XPF_2_3 SF_2_3 IMU SF_2_4 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XPF_2_4 SF_2_4 IMU SF_2_5 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XPF_2_5 SF_2_5 IMU SF_2_6 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XPF_2_6 SF_2_6 IMU SF_2_7 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XPF_2_7 SF_2_7 IMU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XCPF IPED IMU YPF VSS sky130_fd_pr__nfet_01v8_lvt w=2.57 l=6 ad=0.7453 as=0.7453 pd=5.72 ps=5.72  ; set cascode, W/L = 4 x the set's, as in mdac
+XCPF IPED IMU YPF VSS sky130_fd_pr__nfet_01v8_lvt w=0.86 l=6 ad=0.2494 as=0.2494 pd=2.3 ps=2.3  ; set cascode, W/L = 4 x the set's, as in mdac
 * ---- set 0: 1 unit(s), on while OT0 = 1 ----
 XP0_0_0 YP0 IMU S0_0_1 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit: 8 in series of mdac's unit 1/4 (the last 1/8): 0.021 IM, measured
 XP0_0_1 S0_0_1 IMU S0_0_2 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series

@@ -1,9 +1,9 @@
 * ramp -- capwidth's servoed triangle generator and its buffer
 *
-* Cramp (4.14 pF MIM, ten 0.414 pF units) on node VR. CK = 1: a charge current of 2.5 Iramp + IB/4
+* Cramp (ten 0.398 pF MIM units, 3.98 pF, plus rbuf's input: Cramp' = 4.14 pF at tt) on node VR. CK = 1: a charge current of 2.5 Iramp + IB/4
 * flows into VR while Iramp is always drawn out, so VR rises at about 1.5 Iramp to a clamp near
 * VTOP; CK = 0: the charge current is off and VR falls at Iramp for the whole half period, so the
-* swing is dVs = Iramp (T/2) / Cramp' (Cramp' = 4.3 pF at tt: the MIM plus rbuf's input pair).
+* swing is dVs = Iramp (T/2) / Cramp' (the gain rests on Cramp', so the MIM is sized for it).
 *
 * Servo (sets Iramp so that dVs = 0.6 V at every corner):
 *   Replica: Crep, one unit of Cramp's ten, is discharged in CK = 0 by Iramp / 4 (one NMOS unit of
@@ -45,7 +45,7 @@
 * IRM and Cramp's discharge are copies of the same PMOS master line, same unit, same cascode;
 * the NMOS mirror MND -> MS has a cascoded diode, so IRM / I(discharge) = 1.00 at tt and slow.
 *
-* Figures (benches/own/servo.sp, schematic): swing 0.601 V tt, 0.59 V slow, 0.609 V fast.
+* Figures: see docs/own-runs.md (make servo).
 * Budget: about 1.1 uA here at tt plus rbuf (IB_RAMP and IB_BUF are counted in bias).
 * Departure from docs/blocks.md: none in ports. VTOP is now VSS-referenced (about 1.1 to 1.2 V),
 * no longer VDD minus a PMOS Vgs.
@@ -69,16 +69,16 @@ XMPL  vcl vcl VTOP VTOP sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1.5 ad=0.12 as=0.12
 XMNL  vcl IB_RAMP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58     ; its IB/2
 
 * ---- Cramp: ten units of the replica's MIM ----
-XCR0  vr VSS sky130_fd_pr__cap_mim_m3_1 w=14.39 l=14.39                                          ; 0.414 pF unit 1 of 10 (k = 10)
-XCR1  vr VSS sky130_fd_pr__cap_mim_m3_1 w=14.39 l=14.39                                          ; unit 2
-XCR2  vr VSS sky130_fd_pr__cap_mim_m3_1 w=14.39 l=14.39                                          ; unit 3
-XCR3  vr VSS sky130_fd_pr__cap_mim_m3_1 w=14.39 l=14.39                                          ; unit 4
-XCR4  vr VSS sky130_fd_pr__cap_mim_m3_1 w=14.39 l=14.39                                          ; unit 5
-XCR5  vr VSS sky130_fd_pr__cap_mim_m3_1 w=14.39 l=14.39                                          ; unit 6
-XCR6  vr VSS sky130_fd_pr__cap_mim_m3_1 w=14.39 l=14.39                                          ; unit 7
-XCR7  vr VSS sky130_fd_pr__cap_mim_m3_1 w=14.39 l=14.39                                          ; unit 8
-XCR8  vr VSS sky130_fd_pr__cap_mim_m3_1 w=14.39 l=14.39                                          ; unit 9
-XCR9  vr VSS sky130_fd_pr__cap_mim_m3_1 w=14.39 l=14.39                                          ; unit 10
+XCR0  vr VSS sky130_fd_pr__cap_mim_m3_1 w=14.10 l=14.10                                          ; 0.398 pF unit 1 of 10: with rbuf's input (0.17 pF at tt) Cramp' = 4.14 pF = 0.414 pF * k (k = 10)
+XCR1  vr VSS sky130_fd_pr__cap_mim_m3_1 w=14.10 l=14.10                                          ; unit 2
+XCR2  vr VSS sky130_fd_pr__cap_mim_m3_1 w=14.10 l=14.10                                          ; unit 3
+XCR3  vr VSS sky130_fd_pr__cap_mim_m3_1 w=14.10 l=14.10                                          ; unit 4
+XCR4  vr VSS sky130_fd_pr__cap_mim_m3_1 w=14.10 l=14.10                                          ; unit 5
+XCR5  vr VSS sky130_fd_pr__cap_mim_m3_1 w=14.10 l=14.10                                          ; unit 6
+XCR6  vr VSS sky130_fd_pr__cap_mim_m3_1 w=14.10 l=14.10                                          ; unit 7
+XCR7  vr VSS sky130_fd_pr__cap_mim_m3_1 w=14.10 l=14.10                                          ; unit 8
+XCR8  vr VSS sky130_fd_pr__cap_mim_m3_1 w=14.10 l=14.10                                          ; unit 9
+XCR9  vr VSS sky130_fd_pr__cap_mim_m3_1 w=14.10 l=14.10                                          ; unit 10
 
 * ---- main charge and clamp ----
 XMH   pc vpr VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58        ; 2.5 Iramp (ten master units): rise at 1.5 Iramp, top reached in 2/3 of the half
@@ -132,7 +132,7 @@ XMQ1  nq vnd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58
 XMQC  IDI vcn nq VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58    ; cascode: IDI flat from 0.4 to 0.7 V
 
 * ---- replica: one Cramp unit, one discharge unit ----
-XCP   vrp VSS sky130_fd_pr__cap_mim_m3_1 w=14.39 l=14.39                                          ; Crep: one Cramp unit (0.414 pF MIM); with its gates and junctions it is a tenth of Cramp with rbuf's input
+XCP   vrp VSS sky130_fd_pr__cap_mim_m3_1 w=14.10 l=14.10                                          ; Crep: one Cramp unit (0.398 pF MIM); with its gates and junctions it is a tenth of Cramp with rbuf's input
 XMX1  nx vnd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; replica discharge: one unit = Iramp / 4
 XMXC  nxc vcn nx VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58      ; its cascode
 XMXS  vrp CKB nxc VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; steered into the replica while CK = 0

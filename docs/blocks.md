@@ -16,7 +16,7 @@ the plan is named here and in docs/failures.md.
 | dVs (ramp swing) | 0.6 V, servoed | plan, R5 |
 | Iramp | Cramp dVs / (T/2) = 99 nA at 0.6 V | |
 | IM | 9.9 nA at GT = 8 | |
-| Iped | 0.4 IM = 4.0 nA at OT = 16; 0.021 IM a code | |
+| Iped | 0.357 IM = 3.5 nA at OT = 16; 0.021 IM a code | the plan's 0.4 IM less two units: see pdac |
 | dI | Iramp / 4 = 25 nA (needs dI > IM + Isig,max = 18 nA) | |
 | Isig | dC |dVS/dt| = 7.0 nA at full scale | |
 | CI | 1 to 2 pF MIM across OUTP/OUTN | plan |
@@ -37,8 +37,12 @@ current cancels). Ports: IB_RAMP, IB_BUF, IB_CA, IB_CMFB, IB_CMP.
 ## Steered currents at the current amplifier's inputs (signs)
 
 All three are sinks: each port is the drain of an NMOS current source in ramp, mdac or pdac; the
-CA's steering switches (after MODn) connect it to one of the CA's two summing nodes P and N, or,
-for IPED in CK = 0, to a dump node. vd = v(OUTP) - v(OUTN).
+CA's steering switches (after MODn) connect IDI and IPED to one of the CA's two summing nodes P and
+N, or, for IPED in CK = 0, to a dump node. IM is steered into the mirror diode of side P or side N
+instead (through a cascode that holds the IM port at 0.44 to 0.58 V): the same sign and gain, and
+its edge near the end of a full-scale pulse no longer upsets the regulated input loops just
+before MODn swaps the pins (docs/failures.md). "Sinks from P" below means "adds to side P's mirror
+current" for IM. vd = v(OUTP) - v(OUTN).
 
 - Current flowing into summing node P makes vd rise; into N makes vd fall.
 - MODn: CK = 1 joins INX to P and INR to N; CK = 0 joins INX to N and INR to P. The sensor
@@ -68,7 +72,7 @@ Balance: IM tau = dC dVs + Iped T / 4.
 | comp | VDD VSS INP INN IB Q | hysteresis 5 to 15 mV, Q = 1 when INP - INN > VH |
 | glue | VDD VSS CK Q TEST OUT SIM SIMB CKB TESTB EQ EQB | OUT = Q and /CK; SIM = CK or OUT; clip detector drives EQ |
 | mdac | VDD VSS IRM GT0 GT1 GT2 GT3 IM IMU | IRM: Iramp sourced into the mdac's NMOS diode array; IM sink; IMU: the mirror's gate line, the IM unit for pdac |
-| pdac | VDD VSS IMU OT0 OT1 OT2 OT3 OT4 IPED | NMOS units on the IMU gate line; IPED sink, 0.021 IM a code plus 3 units |
+| pdac | VDD VSS IMU OT0 OT1 OT2 OT3 OT4 IPED | NMOS units on the IMU gate line; IPED sink, 0.021 IM a code plus 1 unit (centred for the whole circuit's +0.35 us, docs/failures.md) |
 | capwidth | VDD VSS CK TEST OT0 OT1 OT2 OT3 OT4 GT0 GT1 GT2 GT3 VS INX INR OUT | the top |
 
 Trim codes are static pins, offset binary, bit 0 the least significant.

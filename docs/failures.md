@@ -37,3 +37,89 @@ simulations (signoff sim) unless a line says otherwise.
   figure; the settling itself cancels in the loop as long as it is the same at both IM edges.
 - **False 100 mV dips at the inputs (bench).** Cause: a PULSE source with zero width for the sensor
   triangle jumped 0.6 V at each period start. Fix: PWL.
+
+## ramp servo (second cut)
+
+- **Servo failed at slow and fast.** Cause: the swing's reference was one narrow PMOS |Vgs| below
+  a VDD-referenced top (0.36 to 0.72 V over the corners), and the always-on top clamp leaked during
+  the fall (at tt 15 % of Iramp, at fast enough to make a false equilibrium at 27 nA). Fix: levels
+  referred to VSS (a long NMOS diode near its zero-TC density sets 0.75 V +-0.7 %), the clamps'
+  drains opened while CK = 0, and a replica detector (one Cramp unit discharged by Iramp / 4),
+  since a timing detector cannot give a swing below its own reference.
+- **Pump ripple equal to the loop gain.** Cause: the pump acted on the control voltage directly,
+  so Iramp moved +-35 % within a period. Fix: a pump capacitor joined to the hold capacitor only
+  while CK = 1, so Iramp steps once a period.
+- **Pump ratio and pump current moved with the corner.** Cause: weak-inversion units at unequal
+  drain voltages, and a narrow long device setting the pump current. Fix: every pump unit and
+  diode cascoded, and the pump current from four series units of the bias device.
+- **Low-threshold switches leaked.** Cause: lvt switches leaked about 1 nA at tt into the pump and
+  nanoamps into the ramp and replica at ff 85 C, and the servo cycled. Fix: standard-Vt switches.
+- **Discharge units left saturation at 3 x Iramp,** so the replica fell like an RC and the
+  detector reversed (a limit cycle). Fix: 2/8 units with wider cascodes.
+- **IRM was 1.064 x the discharge current at tt.** Cause: the NMOS diode at its own Vgs while the
+  sinks sat at 0.2 V. Fix: a cascoded diode (0.999 at tt).
+- **The ramp's bottom left rbuf's input range** (whole circuit at tt: VS stopped following VR
+  below about 0.515 V, and the pulse width drifted). Cause: the window's foot was one lvt NMOS
+  |Vgs| (0.39 V) above VSS, so the bottom was 0.51 V at tt and 0.41 V at fast, against rbuf's NMOS
+  input pair. Fix: a standard-Vt diode places the window 0.1 to 0.13 V higher (0.61 to 1.22 V at
+  tt, 0.73 to 1.33 V at slow, 0.52 to 1.13 V at fast); the buffer bench now tests 0.5, 0.9 and
+  1.35 V.
+- **Still open:** the servo settles in 11 periods at slow (goal 10; its loop gain follows the bias
+  current, about 0.4 there), alternates Iramp by +-1.5 % period to period at fast (loop gain about
+  1.2), and IRM / I(discharge) is 0.95 at fast.
+
+## comp, glue, mdac, pdac
+
+- **pdac unit ratio.** A single nfet 0.42/12 gave a unit of 0.039 IM instead of 0.021 IM
+  (narrow-width and model-bin effects); seven of mdac's quarter units in series still gave
+  0.0254 IM. Fix: eight in series, the last an eighth: 0.407 IM at code 16.
+- **mdac output flatness.** A plain weak-inversion mirror moved 9 % over 0.35 to 0.7 V even at
+  L = 16 um. Fix: standard-Vt bottom units under lvt cascodes on the same gate line: 0.12 %.
+- **pdac off leakage.** One off switch let 16 pA through at ff 85 C. Fix: two in series, 9 pA
+  (4 % of an LSB; still open).
+- **Comparator hysteresis.** A cross-coupled ratio of 1.15 gave only 4 mV (the weak-inversion
+  formula overestimates); 1.4 gave 16 mV. Fix: 1.3, 7.6 to 11.9 mV over the corners.
+- **One-shot device.** nfet 0.42/20 stops ngspice at ss -40 C (model bin, Pclm < 0). Fix: 0.42/15.
+- **glue flops raced.** Flops that took both clock phases from shared inverters, one of which
+  also drove the one-shot's gates, overlapped their clocks on the slow edge and raced through at
+  the CK fall at ff 85 C, so EQ fired falsely. Fix: flops that make both phases locally from one
+  input, and a separate clock driver for the one-shot.
+- **Polarity slips in glue,** caught by its bench: the one-shot used D for /D, and SIM took /OUT
+  for OUT. Fixed.
+- **Self-test count read twice the ticks in d_cosim.** An adc_bridge with a band (0.6 to 1.2 V)
+  passes each edge through X, and the Verilog counted 0 -> X -> 1 as two edges (704 for 352).
+  Fix: one threshold at mid-supply.
+
+## Whole circuit
+
+- **Whole-circuit benches started far from balance.** Cause: the operating point puts the
+  integrator's outputs where leakage leaves them (vd = -1.5 V at tt) and the servo's hold node at
+  0 V, so 8 periods were not enough to settle. Fix: benches/settle.inc starts the hold nodes,
+  the ramp (at the foot of its fall, where it is at a CK rise) and vd near their settled values.
+
+## Whole circuit, first full run (signoff run, schematic)
+
+- **Full-scale pulse 12 % short (nonlinearity 2.1 % FS at tt, 2.8 % at fast).** Cause: IM was
+  steered into the summing nodes; at full scale its edge comes with OUT's fall about 3 us before
+  the CK rise, and the regulated input loop needs about 10 us to settle (its second pole is
+  gm/C of the 1.2 to 1.5 pF on each pin), so MODn swapped the pins while they were still 2 to
+  3 mV off and 5 to 7 fC a period moved between the halves. Fix: IM is steered into the mirror
+  diodes of ca through a cascode; the input loop no longer sees it (0.37 % FS at tt).
+- **A first cut of that fix had no cascode.** The IM port followed the mirror diodes (1.0 to
+  1.2 V), out of mdac's range, and the pulses jumped between 6.2 and 8.7 us. Fix: the cascode
+  holds the port at 0.44 to 0.58 V; its gate diode was widened (W 4 / L 4) after a long one put
+  the cascode in triode at slow.
+- **Span 4 % low everywhere.** Cause: the gain rests on the ramp's whole capacitance, and rbuf's
+  input pair adds 0.17 pF to the 4.14 pF MIM at tt. Fix: ten 0.398 pF units, so Cramp' = 4.14 pF.
+- **Pedestal 5.53 us at tt (typical row: at most 5.35 us).** Cause, measured by integrating the
+  steering switches' currents over a period: dI is 0.54 % larger while CK = 1 than while CK = 0
+  (26.48 against 26.34 nA, +0.29 us), Iped/IM is 0.408 (+0.10 us), and ca's output conductance
+  adds about +0.06 us. Fix for now: pdac's fixed units 3 -> 1, so the typical codes give 0.357 IM;
+  the trim's reach moves by two codes. Still open: the dI asymmetry itself in ramp (each 1 fC a
+  period is 48 ns of pedestal), which will drift with temperature and corner.
+- **Temperature bench started far from balance away from the corner's own temperature.** Cause:
+  the servo's hold voltage moves about -1.9 mV/C, and the start state was the corner's; the slow
+  corner at 55 and 85 C had not settled in 6 periods (widths swinging by 1 us). Fix:
+  benches/settle.inc takes the temperature (tic) and starts VH and VR where the servo settles at
+  that temperature.
+- **Self-test count 411 at tt (limit 339 to 367), 360 at fast.** Cause not found yet.
