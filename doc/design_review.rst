@@ -22,3 +22,7 @@ What this design does:
 * The bench also prints vos_mv, the mean voltage between the summing nodes, and the project's own
   row ``offset_vos`` (signoff/capwidth.toml) gives that term its own share of the offset budget:
   |Vos| <= 3 mV in each of the 40 samples, which bounds the recharge term to about 5 % FS.
+
+Result on the schematic (run of 2026-12-22, ``signoff run signoff/capwidth.toml``): the design
+misses both rows at the slow corner, offset with a worst sample of 46 % FS and offset_vos with a
+worst of -5.2 mV, and both stand in signoff/pending as first attempts.

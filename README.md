@@ -36,7 +36,39 @@ the plan in `docs/review.md` and `doc/design_review.rst`.
 ## Results
 
 <!-- results: begin -->
-(not yet generated)
+Made by tools/results.tcl from the run `signoff run signoff/capwidth.toml` (2026-12-22 23:39 UTC), the run that
+`make test` and CI make. Verdict: SIGNOFF FAIL. Every figure is simulated on the
+schematic (hand-written SPICE with estimated junction areas and wire loads); no block is extracted
+from a layout yet. A row marked pending is listed in signoff/pending with its reason.
+
+| row | result | status |
+|---|---|---|
+| nonlinearity | 0.456253 % FS (at most 1) at slow; 3 values from 0.26978 to 0.45625 | pass |
+| offset | 46.0271 % FS (at least -20, at most 20) at slow sample 31; 40 values from -28.962 to 46.027, 11 outside | fail (pending) |
+| temperature | 1.0928 % FS (at most 1.5) at slow; 3 values from 0.88189 to 1.0928 | pass |
+| supply | 0.691562 % FS (at most 0.5) at slow; 3 values from 0.15561 to 0.69156, 1 outside | fail (pending) |
+| jitter | 0.476871 % FS (at most 0.5) at fast; 3 values from 0.3757 to 0.47687 | pass |
+| power | 14.2592 uW (at most 60) at tt | pass |
+| selftest | 360 TCK ticks (at least 339, at most 367) at tt; 3 values from 352 to 360 | pass |
+| model | there is no [[bench]] named model yet | fail (pending) |
+| pedestal_typical | 5.04139 us (at least 4.65, at most 5.35) at tt | pass |
+| span_typical | 17.4615 us (at least 17.15, at most 17.85) at tt | pass |
+| pedestal | 5.16186 us (at least 4.3, at most 5.7) at fast; 3 values from 4.9374 to 5.1619 | pass |
+| span | 19.6446 us (at least 15.3, at most 20) at fast; 3 values from 15.74 to 19.645 | pass |
+| cmfb_stability | 74.9235 deg (at least 60) at fast; 3 values from 74.924 to 80.699 | pass |
+| buffer_stability | 88.3801 deg (at least 60) at fast; 3 values from 88.38 to 89.234 | pass |
+| input_stability | 63.9572 deg (at least 60) at fast; 3 values from 63.957 to 68.35 | pass |
+| startup | 10.45 us (at most 50) at slow; 3 values from 10.23 to 10.45 | pass |
+| logic_bench | there is no [[bench]] named logic yet | fail (pending) |
+| logic_checks | there is no [[bench]] named logic yet | fail (pending) |
+| reset_x | there is no [[bench]] named reset yet | fail (pending) |
+| reset_cycles | there is no [[bench]] named reset yet | fail (pending) |
+| route_violations | there is no [[bench]] named flow yet | fail (pending) |
+| setup_slow | there is no [[bench]] named flow yet | fail (pending) |
+| setup_fast | there is no [[bench]] named flow yet | fail (pending) |
+| hold_slow | there is no [[bench]] named flow yet | fail (pending) |
+| hold_fast | there is no [[bench]] named flow yet | fail (pending) |
+| offset_vos | -5.22076 mV (at least -3, at most 3) at slow sample 7; 40 values from -5.2208 to 3.0307, 6 outside | fail (pending) |
 <!-- results: end -->
 
 ## Commands

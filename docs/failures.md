@@ -122,4 +122,15 @@ simulations (signoff sim) unless a line says otherwise.
   corner at 55 and 85 C had not settled in 6 periods (widths swinging by 1 us). Fix:
   benches/settle.inc takes the temperature (tic) and starts VH and VR where the servo settles at
   that temperature.
-- **Self-test count 411 at tt (limit 339 to 367), 360 at fast.** Cause not found yet.
+- **Self-test count 411 at tt (limit 339 to 367) in the first run.** It came with the other faults
+  of that run (pedestal 5.5 us, the compressed top); after the fixes above the counts are 360, 352
+  and 360 at tt, slow and fast; which of those fixes cured it was not isolated.
+- **Supply row missed at slow: 0.69 % FS against 0.5 % (run of 2026-12-22, schematic).** The width
+  changes by 121 ns between 1.62 and 1.98 V at ss -40 C; tt 0.44 %, fast 0.16 %. Cause not yet
+  isolated (candidates: switch charge that moves with the supply, the servo's level chain, the
+  ramp's top near VDD at 1.62 V). Open, first attempt.
+- **Offset row missed at slow: 11 of 40 seeds outside +-20 % FS (worst 46 % FS).** Cause: the
+  current amplifier's mirror and sink units (40 to 80 um2) give sigma(Ios) about 0.8 nA on CI
+  against the plan's 0.15 nA, and the booster pairs give sigma(Vos) about 2.3 mV between the
+  summing nodes (the own row offset_vos: worst -5.2 mV against 3 mV). Open, first attempt: the fix
+  is area (about 300 um2 a device by hand) or chopping the mirrors.
