@@ -55,7 +55,7 @@ servo:
 trim:
 	$(SIM) trim --corner $(CORNERS)
 windup:
-	$(SIM) windup --corner tt
+	$(SIM) windup --corner tt --at wcase=1,2,3
 comp:
 	$(SIM) comp --corner $(CORNERS)
 glue:

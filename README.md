@@ -36,8 +36,8 @@ the plan in `docs/review.md` and `doc/design_review.rst`.
 ## Results
 
 <!-- results: begin -->
-Made by tools/results.tcl from the run `signoff run signoff/capwidth.toml` (2026-12-22 23:39 UTC), the run that
-`make test` and CI make. Verdict: SIGNOFF FAIL. Every figure is simulated on the
+Made by tools/results.tcl from the run `signoff run signoff/capwidth.toml` (2026-12-23 00:10 UTC), the run that
+`make test` and CI make. Verdict: SIGNOFF OPEN. Every figure is simulated on the
 schematic (hand-written SPICE with estimated junction areas and wire loads); no block is extracted
 from a layout yet. A row marked pending is listed in signoff/pending with its reason.
 

@@ -133,4 +133,10 @@ simulations (signoff sim) unless a line says otherwise.
   current amplifier's mirror and sink units (40 to 80 um2) give sigma(Ios) about 0.8 nA on CI
   against the plan's 0.15 nA, and the booster pairs give sigma(Vos) about 2.3 mV between the
   summing nodes (the own row offset_vos: worst -5.2 mV against 3 mV). Open, first attempt: the fix
-  is area (about 300 um2 a device by hand) or chopping the mirrors.
+  is area (about 300 um2 a device, from scaling the measured sigma with 1/sqrt(area)) or chopping
+  the mirrors.
+- **Recovery after a range fault takes 5 periods, not 3 (own run make windup, tt).** Cause: the
+  clip detector's equalising pulse resets vd at the next CK rise, but the loop then decays at its
+  own rate, (dI - IM - Isig) / (dI + IM - Isig), about 0.37 a period; after a stopped CK the first
+  pulses clip and the decay starts later. Open, first attempt; a likely fix is to equalise to
+  the settled CK-rise level of vd rather than to vd = 0 (not tried).

@@ -60,8 +60,20 @@ S8 (1 - 0.015 (GT - 8)) gives; each step is 1/67 of the nominal span.
 
 Truth table of glue at tt: 0 errors. The bench clips a pulse at 150 us and drops one at 225 us;
 EQ fires at the next CK rises (150 and 250 us) and nowhere else, 1.56 us wide. OUT follows CK by
-0.74 ns and rises in 1.37 ns into 100 fF; no glitch on OUT at CK edges (1 uV). Recovery of the
-whole loop from an open pin, over-range and a stopped CK (`make windup`) is not built yet.
+0.74 ns and rises in 1.37 ns into 100 fF; no glitch on OUT at CK edges (1 uV).
+
+Recovery of the whole loop (`make windup`, tt, dC = 0.145 pF, settled width about 13.75 us; the
+pulses after the input returns, in us):
+
+| disturbance | pulses after the return | error after 3 periods |
+|---|---|---|
+| below range as an open CX pin acts on the charge (dC = -0.19 pF), 50 to 150 us | 20.04, 16.03, 14.58, 14.04, 13.86, 13.77 | about +0.8 us (4.7 % FS) |
+| over-range, dC = 0.405 pF, 50 to 150 us (the pulse clips at 25 us) | 19.91, 15.98, 14.57, 14.04, 13.85, 13.77 | about +0.8 us (4.7 % FS) |
+| CK stopped low 50 to 250 us | 25.0, 22.53, 18.56, 16.16 | +4.8 us after 3, +2.4 us after 4 |
+
+The loop comes back each time and never locks up, but it decays at its natural rate (about 0.37
+a period) from where the equalising pulse leaves it: within 1 % FS only after 5 periods from a
+range fault and later after a stopped CK, against the plan's 3 periods (signoff/pending).
 
 ## Comparator (`make comp`)
 
@@ -79,3 +91,15 @@ d_cosim with an ideal 11.034 us PWM: count 352, TEST high for 800 us, DONE at 85
 ca_core with bench sinks (25/10/4 nA) and a 0.6 V triangle on the sensor, tt: vd's slope in phases
 A, B, C is 7.75, -8.21 and -2.34 mV/us against 7.45, -8.05 and -2.31 expected (+4.0, +2.0,
 +1.4 %); the whole period's charge is within -0.9 %. Effective CI 1.74 pF.
+
+## Demo (`make demo`)
+
+The whole circuit at tt over the sensor's pressure range (clamped-plate model, CR = 0.19 pF):
+
+| pressure (atm) | CX (pF) | pulse width (us) |
+|---|---|---|
+| 0 | 0.190 | 5.04 |
+| 0.4 | 0.208 | 6.12 |
+| 0.8 | 0.235 | 7.71 |
+| 1.2 | 0.283 | 10.59 |
+| 1.6 | 0.480 | 22.51 |

@@ -16,6 +16,6 @@ are in doc/design_review.rst.
 | R6 | CMFB cannot follow the output swing | gate-sensing CMFB on two pairs, phase margin taken with vd parked at each end of its swing | row cmfb_stability (bench cmfb, lower of the two ends); row nonlinearity |
 | R7 | gain trim linear in IM, range on the wrong side, pedestal DAC unfed | mdac switches units on the diode side (span moves 1.49 % a code, +11.9 % to -10.4 %); pdac runs on mdac's unit gate line (1.5 % FS a code) | own run `make trim` (both ends of each code range, each corner); row span |
 | R8 | offset budget equal to the limit | large mirror units, one instance each | row offset (bench offset, 40 seeds at slow); the first cut misses it (signoff/pending) |
-| R9 | integrator windup | clip detector in glue: Q high at a CK rise or low at a CK fall fires a 1.3 to 2 us equalising pulse across CI at the next CK rise | own run `make glue` (the detector fires at the right edges only); `make windup` (open pin, over-range, CK stop) is not built yet (signoff/pending) |
+| R9 | integrator windup | clip detector in glue: Q high at a CK rise or low at a CK fall fires a 1.3 to 2 us equalising pulse across CI at the next CK rise | own runs `make glue` (the detector fires at the right edges only) and `make windup` (below range, over-range, CK stop): the loop always recovers, but takes 5 periods or more to come within 1 % FS, not 3 (signoff/pending) |
 | R10 | self-test entry and sampling | stmux takes TEST at a CK rise and holds the idle node at the ramp's top; the sequencer waits 8 periods and samples PWM on TCK falling edges | row selftest (bench selftest, transistors and the sequencer through d_cosim); `make seq` |
 | R11 | sequencer hangs without pulses | 8-period window, saturating counter, timeout of 32 periods or 512 TCK without a CK edge, flag code 0xFFF | `make seq` (tb/seq_tb.sv: no PWM, PWM stuck high, CK stopped); rows logic_bench and logic_checks when the logic bench is a signoff bench (signoff/pending) |
