@@ -45,4 +45,4 @@ Block figures from the own runs are in docs/own-runs.md.
   buffer's input capacitance (Cramp' = 4.14 pF at tt).
 - The ramp's swing is held at 0.6 V by a once-a-period servo on a replica of the ramp.
 - The pedestal comes from pdac on the gain DAC's unit gate line, so the gain trim leaves it.
-- Supply current at typical: see the power row (about 14 uW in the last run).
+- Supply power at typical: 14.3 uW (power row, schematic, the signoff run named in the README).

@@ -3,7 +3,8 @@
 For each finding of the design review of the plan (first version, R1 to R11), the test or run that
 shows it fixed in this design, or the part that will bring it. "Row" names a row of the locked
 limits, run by `signoff run signoff/capwidth.toml`; "own run" names a make target whose results are
-recorded in docs/own-runs.md. All figures are from the schematic. The cases of the second review
+recorded in docs/own-runs.md. All figures are from the schematic, from the own runs of 2026-12-22
+(docs/own-runs.md) and the signoff run named in the README. The cases of the second review
 are in doc/design_review.rst.
 
 | # | finding | how this design answers it | shown by |
