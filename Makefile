@@ -42,7 +42,7 @@ pending:
 demo: cosim
 	$(SIM) demo --corner tt
 
-# Own runs beside the rows (results recorded in docs/own-runs.md).
+# Own runs beside the rows (results recorded in doc/own-runs.md).
 own: rin leak buflag servo trim windup
 rin:
 	$(SIM) rin --corner $(CORNERS)

@@ -3,7 +3,7 @@ Second review of the plan: cases
 
 Cases found by a second reading of the plan and the specification, entered here where they held
 for the plan, briefly and with what this design does about each. The first review's findings
-(R1 to R11) and the runs that show them are in the review table (docs/review.md).
+(R1 to R11) and the runs that show them are in the review table (doc/review.md).
 
 Case 1: the static offset bench misses the offset that MODn makes from input-voltage mismatch
 ---------------------------------------------------------------------------------------------

@@ -19,7 +19,7 @@
 * Cascode bias: VPC = VDD - |Vgs| of a long PMOS diode carrying a copy of Iref, low enough that
 *   each output's mirror device keeps about 0.15 V across it.
 *
-* No departure from docs/blocks.md.
+* No departure from doc/blocks.md.
 
 .subckt bias VDD VSS IB_RAMP IB_BUF IB_CA IB_CMFB IB_CMP
 

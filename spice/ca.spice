@@ -2,7 +2,7 @@
 * regulated common-gate inputs, the dI / IM / Iped steering switches and the CI
 * equalising switch.
 *
-* Ports (docs/blocks.md): VDD VSS CK CKB SIM SIMB EQ EQB INX INR IDI IM IPED IB_CA VCMFB OUTP OUTN
+* Ports (doc/blocks.md): VDD VSS CK CKB SIM SIMB EQ EQB INX INR IDI IM IPED IB_CA VCMFB OUTP OUTN
 *   INX, INR  sensor inputs (low impedance, about 0.5 V)
 *   IDI, IM, IPED  drains of NMOS sinks in ramp/mdac/pdac, steered here onto the P or N side:
 *     IDI to N while CK = 1, to P while CK = 0; IM to P while SIM = 1, to N while SIM = 0;
@@ -24,7 +24,7 @@
 * Departures from the plan: the regulated input (booster + common-gate device) is the leaf
 *   cell ca_in, its loop closed here by the wires GOP and GON, so that benches/input.sp
 *   can open it. IM is steered into the mirror diodes DP/DN, not into the summing nodes
-*   (docs/blocks.md says "summing node"; ports, signs and gain are unchanged): its edge comes
+*   (doc/blocks.md says "summing node"; ports, signs and gain are unchanged): its edge comes
 *   with OUT, as little as 3 us before the CK rise at full scale, too close for the input loop
 *   to settle before MODn swaps the sensor pins (whole-circuit nl at tt: last step 12 % short).
 *   12.5 nA more from VDD for the IM cascode's bias.

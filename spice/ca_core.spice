@@ -2,7 +2,7 @@
 * integrating capacitor CI. The drawn level (layout/ca_core.tcl); a parent, pulled into decks
 * with .include, its leaves ca (with ca_in) and cmfb are the cells.
 *
-* Ports (docs/blocks.md): VDD VSS CK CKB SIM SIMB EQ EQB INX INR IDI IM IPED IB_CA IB_CMFB OUTP OUTN
+* Ports (doc/blocks.md): VDD VSS CK CKB SIM SIMB EQ EQB INX INR IDI IM IPED IB_CA IB_CMFB OUTP OUTN
 * CI = 1.5 pF across OUTP/OUTN, split in two antiparallel MIM halves (0.75 pF each, 19.4 um
 *   square) so that both outputs carry one top plate and one bottom plate: equal parasitics.
 * Designed for: vd slope 1/2 (I into P - I into N) / CI; the comparator's inputs on OUTP/OUTN.

@@ -6,7 +6,7 @@
 * (code 16 nominal, 1.5 % FS a code), GT[3:0] the gain (code 8 nominal, span -1.5 % a code).
 * VS drives the sensor's common node; INX and INR are the sensor's CX and CR terminals.
 *
-* Blocks (one file each; docs/blocks.md gives their ports and signs): bias (reference), ramp
+* Blocks (one file each; doc/blocks.md gives their ports and signs): bias (reference), ramp
 * (servoed triangle and its buffer rbuf), stmux (self-test pair), ca_core (current amplifier,
 * CMFB, CI), comp (hysteresis comparator), glue (gates and clip detector), mdac, pdac (trims).
 * Wire loads: the estimated capacitance of the long nets between blocks (cw_*).

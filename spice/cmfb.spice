@@ -1,6 +1,6 @@
 * cmfb: continuous-time common-mode feedback of the current amplifier, gate sensing.
 *
-* Ports (docs/blocks.md): VDD VSS OUTP OUTN IB_CMFB VCMFB
+* Ports (doc/blocks.md): VDD VSS OUTP OUTN IB_CMFB VCMFB
 *   OUTP/OUTN  the amplifier's outputs (sensed on gates only: no resistor across CI)
 *   IB_CMFB    100 nA sourced in by bias, received in an NMOS diode
 *   VCMFB      gate line of ca's output sinks: this cell's NMOS diode drives it
@@ -17,7 +17,7 @@
 *   not set the pulse width (tau is set by charge balance, not by the CI value).
 * Designed for: PM >= 60 deg at both ends of the vd swing, 0.3 uA from VDD, 100 nA in.
 * Departure from the plan: the plan's port VCM is replaced by an internal reference made
-*   from IB_CMFB (docs/blocks.md's port list).
+*   from IB_CMFB (doc/blocks.md's port list).
 
 .subckt cmfb VDD VSS OUTP OUTN IB_CMFB VCMFB
 * bias diode and tails: W 4 / L 4, moderate inversion, Vdsat about 0.1 V so that the tails

@@ -10,7 +10,7 @@
 * not in Iped/IM (dI is 0.54 % larger in CK = 1 than in CK = 0, +0.29 us; ca's output
 * conductance, +0.06 us), so two fixed units fewer centre the pedestal at the typical codes. The
 * trim's reach moves by the same two codes (code 0: about -27 % FS, code 31: about +19.5 % FS
-* before that offset). Departure from the plan (docs/failures.md).
+* before that offset). Departure from the plan (doc/failures.md).
 * Since the units hang on IM's own gate line, the gain trim moves IM and Iped together and the
 * pedestal (Iped/IM) stays put.
 *

@@ -45,9 +45,9 @@
 * IRM and Cramp's discharge are copies of the same PMOS master line, same unit, same cascode;
 * the NMOS mirror MND -> MS has a cascoded diode, so IRM / I(discharge) = 1.00 at tt and slow.
 *
-* Figures: see docs/own-runs.md (make servo).
+* Figures: see doc/own-runs.md (make servo).
 * Budget: about 1.1 uA here at tt plus rbuf (IB_RAMP and IB_BUF are counted in bias).
-* Departure from docs/blocks.md: none in ports. VTOP is now VSS-referenced (about 1.1 to 1.2 V),
+* Departure from doc/blocks.md: none in ports. VTOP is now VSS-referenced (about 1.1 to 1.2 V),
 * no longer VDD minus a PMOS Vgs.
 
 .subckt ramp VDD VSS CK CKB IB_RAMP IB_BUF VTOP IRM IDI VS_INT

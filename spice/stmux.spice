@@ -15,7 +15,7 @@
 * The MIM pair: 2 fF/um2, square plates 12.04 um (145 um2) and 9.75 um (95 um2).
 * No static current but the flop's leakage.
 *
-* No departure from docs/blocks.md.
+* No departure from doc/blocks.md.
 
 .subckt stmux VDD VSS TEST CK VS_INT VTOP VS VT INX INR
 

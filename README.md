@@ -16,8 +16,8 @@ self-test sequencer (SystemVerilog) swaps the sensor for an on-chip 0.1 pF pair 
 pulse width in test-clock ticks. The limit on power is 60 uW.
 
 Everything is hand-written SPICE on the kit's devices, one block a file in `spice/`; the
-interfaces are in `docs/blocks.md`, the design failures met in `docs/failures.md`, the review of
-the plan in `docs/review.md` and `doc/design_review.rst`.
+interfaces are in `doc/blocks.md`, the design failures met in `doc/failures.md`, the review of
+the plan in `doc/review.md` and `doc/design_review.rst`.
 
 ```
              CK --+-------------------+----------------------------------------+
@@ -78,7 +78,7 @@ from a layout yet. A row marked pending is listed in signoff/pending with its re
     make demo     # the whole circuit at typical over the sensor's pressure range
 
 `make own` runs the own benches beside the rows (input resistance and buffer lag, leakage, servo
-settling, trim steps, recovery from clipping); their first results are in `docs/own-runs.md`.
+settling, trim steps, recovery from clipping); their first results are in `doc/own-runs.md`.
 `tclsh tools/results.tcl` rewrites the table above from the last `signoff run`.
 
 ## Required tools

@@ -35,7 +35,7 @@ a start bit and 12 bits out on SDO; a missing pulse or clock gives the flag code
 
 The table of every row of the specification, with its limit, worst value and corner, is the README's
 results table, made by tools/results.tcl from `signoff run signoff/capwidth.toml` (schematic).
-Block figures from the own runs are in docs/own-runs.md.
+Block figures from the own runs are in doc/own-runs.md.
 
 ## Design notes
 

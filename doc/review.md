@@ -3,13 +3,13 @@
 For each finding of the design review of the plan (first version, R1 to R11), the test or run that
 shows it fixed in this design, or the part that will bring it. "Row" names a row of the locked
 limits, run by `signoff run signoff/capwidth.toml`; "own run" names a make target whose results are
-recorded in docs/own-runs.md. All figures are from the schematic, from the own runs of 2026-12-22
-(docs/own-runs.md) and the signoff run named in the README. The cases of the second review
+recorded in doc/own-runs.md. All figures are from the schematic, from the own runs of 2026-12-22
+(doc/own-runs.md) and the signoff run named in the README. The cases of the second review
 are in doc/design_review.rst.
 
 | # | finding | how this design answers it | shown by |
 |---|---|---|---|
-| R1 | three sign flips in the signal path | one commutator, MODn, at the low-impedance inputs of ca; dI, IM, Iped steered after it; no output commutator (docs/blocks.md, "Steered currents") | rows span_typical and span (bench nl), selftest (bench selftest); own run `make slopes` (vd's slope in phases A, B, C against 1/2 (Isig +- dI -+ IM + Iped) / CI) |
+| R1 | three sign flips in the signal path | one commutator, MODn, at the low-impedance inputs of ca; dI, IM, Iped steered after it; no output commutator (doc/blocks.md, "Steered currents") | rows span_typical and span (bench nl), selftest (bench selftest); own run `make slopes` (vd's slope in phases A, B, C against 1/2 (Isig +- dI -+ IM + Iped) / CI) |
 | R2 | lags at the input node and in the buffer cut the span | regulated common-gate inputs (Rin about 8 kOhm at tt, 26 kOhm at slow, with MODn); the buffer's lag 43 to 50 ns | own runs `make rin`, `make buflag`; rows span_typical, temperature |
 | R3 | input resistance, noise and input bias contradict | regulated common-gate inputs with 50 nA strong-inversion sinks (L = 60 um stacks) | row jitter (bench noise, input-referred density printed for each steering state); own run `make rin` |
 | R4 | leakage and switch-charge allowance too loose | budget 7 pA differential at ff 85 C: current steering, a dummy switch on the unused steering side, matched junctions | own run `make leak` (fast corner); rows temperature, supply |

@@ -3,7 +3,7 @@
 The contract between the blocks of the first transistor cut. The plan (architecture, sections
 "Principle: charge balance on CI" and "Blocks and ports") gives the equations; this page fixes
 ports, directions, levels and signs so that blocks designed apart fit together. A departure from
-the plan is named here and in docs/failures.md.
+the plan is named here and in doc/failures.md.
 
 ## Numbers
 
@@ -41,7 +41,7 @@ CA's steering switches (after MODn) connect IDI and IPED to one of the CA's two 
 N, or, for IPED in CK = 0, to a dump node. IM is steered into the mirror diode of side P or side N
 instead (through a cascode that holds the IM port at 0.44 to 0.58 V): the same sign and gain, and
 its edge near the end of a full-scale pulse no longer upsets the regulated input loops just
-before MODn swaps the pins (docs/failures.md). "Sinks from P" below means "adds to side P's mirror
+before MODn swaps the pins (doc/failures.md). "Sinks from P" below means "adds to side P's mirror
 current" for IM. vd = v(OUTP) - v(OUTN).
 
 - Current flowing into summing node P makes vd rise; into N makes vd fall.
@@ -72,7 +72,7 @@ Balance: IM tau = dC dVs + Iped T / 4.
 | comp | VDD VSS INP INN IB Q | hysteresis 5 to 15 mV, Q = 1 when INP - INN > VH |
 | glue | VDD VSS CK Q TEST OUT SIM SIMB CKB TESTB EQ EQB | OUT = Q and /CK; SIM = CK or OUT; clip detector drives EQ |
 | mdac | VDD VSS IRM GT0 GT1 GT2 GT3 IM IMU | IRM: Iramp sourced into the mdac's NMOS diode array; IM sink; IMU: the mirror's gate line, the IM unit for pdac |
-| pdac | VDD VSS IMU OT0 OT1 OT2 OT3 OT4 IPED | NMOS units on the IMU gate line; IPED sink, 0.021 IM a code plus 1 unit (centred for the whole circuit's +0.35 us, docs/failures.md) |
+| pdac | VDD VSS IMU OT0 OT1 OT2 OT3 OT4 IPED | NMOS units on the IMU gate line; IPED sink, 0.021 IM a code plus 1 unit (centred for the whole circuit's +0.35 us, doc/failures.md) |
 | capwidth | VDD VSS CK TEST OT0 OT1 OT2 OT3 OT4 GT0 GT1 GT2 GT3 VS INX INR OUT | the top |
 
 Trim codes are static pins, offset binary, bit 0 the least significant.

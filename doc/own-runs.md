@@ -42,7 +42,7 @@ Misses of the plan: 11 periods at slow -40 C (aim 10), a dither of 3.2 to 3.8 % 
 
 ## R7: trim steps (`make trim`)
 
-Run before pdac's fixed units went from 3 to 1 (docs/failures.md); mdac's figures hold, pdac's
+Run before pdac's fixed units went from 3 to 1 (doc/failures.md); mdac's figures hold, pdac's
 steps hold, its absolute Iped at a code is now two units less.
 
 | figure | tt | slow | fast |
