@@ -6,7 +6,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM      := signoff sim $(CONFIG)
 CORNERS  := tt,slow,fast
 
-.PHONY: all test unit cosim lock signoff pending demo own rin leak buflag servo trim windup step comp glue stmux slopes seq clean
+.PHONY: all test unit cosim lock signoff pending demo own rin leak buflag servo trim windup step pins comp glue stmux slopes seq clean
 
 all: test
 
@@ -64,6 +64,8 @@ stmux:
 	$(SIM) stmux --corner tt
 slopes:
 	$(SIM) slopes --corner tt
+pins:
+	$(SIM) pins --corner $(CORNERS)
 step:
 	$(SIM) step --corner tt
 seqcosim: cosim

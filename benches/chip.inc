@@ -8,6 +8,8 @@
 * 100 fF pin load.
 .include ../spice/capwidth.spice
 .param per=50u
+.param cpinx=1p
+.param cpinr=1p
 vdd vdd 0 {vsup}
 vck ckd 0 pulse(0 {vsup} 0 5n 5n {per/2-5n} {per})
 rck ckd ck 1k
@@ -26,6 +28,6 @@ xdut vdd 0 ck test ot0 ot1 ot2 ot3 ot4 gt0 gt1 gt2 gt3 vs inx inr out capwidth
 csx vs inx {0.19p+dcx}
 csr vs inr 0.19p
 cpvs vs 0 1p
-cpx inx 0 1p
-cpr inr 0 1p
+cpx inx 0 {cpinx}
+cpr inr 0 {cpinr}
 cout out 0 100f

@@ -1,28 +1,190 @@
-Second review of the plan: cases
-================================
+==========================================
+capwidth design review: cases and coverage
+==========================================
 
-Cases found by a second reading of the plan and the specification, entered here where they held
-for the plan, briefly and with what this design does about each. The first review's findings
-(R1 to R11) and the runs that show them are in the review table (doc/review.md).
+1. Scope
+========
 
-Case 1: the static offset bench misses the offset that MODn makes from input-voltage mismatch
----------------------------------------------------------------------------------------------
+The plan was reviewed three times by readers given only the specification and the plan: the
+first version (R1 to R11), a second reading of it (case C1), and revision 2 after the first
+transistor cut (F1 to F5 from that cut's waveforms, R12 to R19 from the review of revision 2).
+Each case below was worked by hand and held for the plan it was found in. The table gives its
+severity, what the design does about it, and the row or own run that covers it. "Row" names a row
+of ``signoff run signoff/capwidth.toml`` (schematic unless the row says extracted); "own run" names
+a make target whose result is recorded in ``doc/own-runs.md``.
 
-Held for the plan. The plan's offset bench ran the current amplifier in static steering states,
-where no capacitor is recharged. But mismatch in the two regulated inputs sets the summing nodes
-Vos apart, and at each CK edge MODn swaps INX and INR between them, so each input node (1 pF of
-pin, the sensor, the self-test MIM: about 1.4 pF) is recharged by Vos at both edges, with the same
-sign: 2 C Vos / T on each input, in opposite directions, 0.28 nA on CI for 5 mV, or 8 % FS.
+Severity is high where the case breaks a binding row, medium where it spends a budget's margin,
+and low where it costs only test time or robustness.
 
-What this design does:
+2. First version of the plan
+============================
 
-* The offset bench (benches/offset.sp) clocks MODn, with the sensor (CX = CR = 0.19 pF), the pins
-  and the self-test pair connected, and finds the pulse width from the period's mean CI current,
-  so the recharge term is in every one of the 40 mismatch samples at the slow corner.
-* The bench also prints vos_mv, the mean voltage between the summing nodes, and the project's own
-  row ``offset_vos`` (signoff/capwidth.toml) gives that term its own share of the offset budget:
-  |Vos| <= 3 mV in each of the 40 samples, which bounds the recharge term to about 5 % FS.
+The cases of the first reading are listed in the following table.
 
-Result on the schematic (run of 2026-12-22, ``signoff run signoff/capwidth.toml``): the design
-misses both rows at the slow corner, offset with a worst sample of 46 % FS and offset_vos with a
-worst of -5.2 mV, and both stand in signoff/pending as first attempts.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - three sign flips in the signal path (ramp, MODn, MODp) give a span of zero
+     - high
+     - one commutator, MODn; dI, IM and Iped steered after it; no output commutator
+     - rows span_typical, span, selftest
+   * - R2
+     - Rin of 200 kOhm and a 114 ns buffer lag cut the span by about 4 %
+     - high
+     - regulated common-gate inputs (Rin <= 50 kOhm), buffer lag <= 50 ns
+     - rows span_typical, temperature; own runs ``make rin``, ``make buflag``
+   * - R3
+     - input resistance, noise and input bias contradict at 50 nA
+     - high
+     - regulated inputs; bias sinks in strong inversion
+     - row jitter; own run ``make rin``
+   * - R4
+     - the leakage and switch-charge allowance was six times too loose
+     - medium
+     - 0.35 fC a period per term, matched junctions, a dummy steering switch
+     - rows temperature, supply; own run ``make leak`` (fast)
+   * - R5
+     - the ramp swing follows Iref / Cramp and clips at the fast corner
+     - high
+     - once-a-period servo on Iramp holds the swing at 0.6 V
+     - row supply; own run ``make servo``
+   * - R6
+     - the CMFB cannot follow the output swing
+     - high
+     - gate-sensing CMFB, linear range widened, phase margin at both ends of the swing
+     - rows cmfb_stability, nonlinearity
+   * - R7
+     - the gain trim is linear in IM and the pedestal DAC is unfed
+     - medium
+     - mdac switches units on the diode side; pdac runs on mdac's unit gate line
+     - row span; own run ``make trim``
+   * - R8
+     - the offset budget equals the limit
+     - high
+     - large mirror units, one instance each (see F1 for the revision)
+     - row offset
+   * - R9
+     - integrator windup after an open pin, over-range or a stopped CK
+     - medium
+     - clip detector equalises CI at the next CK rise
+     - own run ``make windup``
+   * - R10
+     - self-test entry mid-ramp and PWM sampled on the TCK edge that moves it
+     - medium
+     - TEST taken at a CK rise, 8 periods' wait, PWM sampled on TCK falling edges
+     - row selftest; ``make seq``
+   * - R11
+     - the sequencer hangs without pulses
+     - medium
+     - 8-period window, saturating count, timeout with flag code 0xFFF
+     - ``make seq``; rows logic_bench, logic_checks (pending until the logic bench lands)
+   * - C1
+     - a static offset bench misses the charge that MODn moves when the summing nodes sit
+       Vos apart (2 C Vos / T on each input)
+     - high
+     - MODn moved to the common-gate drains (F1), so the pins no longer switch
+     - row offset, with 5 pF on each pin in the offset bench
+
+3. First transistor cut
+=======================
+
+The first cut was run on the three corners and beyond them, and its waveforms were read. The
+following table lists what it showed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - offset 46 % FS worst of 40 seeds at slow, sigma about 17 % FS
+     - high
+     - MODn at the common-gate drains, the inputs' bias commutated before it, mirror and sink
+       units swapped at CK
+     - rows offset and core_offset (ca_core configuration); own row offset_drift
+   * - F2
+     - below about 3.5 us the loop cycles with period 4
+     - high
+     - clean-pulse budget: small hysteresis, faster phase-B slope, dI and Iped past the mirrors
+     - own row narrow (OT = 0, every corner); own run ``make range``
+   * - F3
+     - the inputs settle in about 10 us with 1 pF pins and misfire with a few pF more
+     - high
+     - bias commutated before MODn so that it can grow for speed; pins never switch
+     - row input_stability; own runs ``make pins``, ``benches/own/pins_in.sp``
+   * - F4
+     - figures taken before the loop settled (60 ns a period still moving)
+     - high
+     - the measurement fails a run whose last two-period mean moved by more than 10 ns
+     - the measurement's own tests; every whole-circuit row
+   * - F5
+     - the 100-period transient that tracks a pressure step was missing
+     - low
+     - built
+     - own run ``make step``
+
+4. Revision 2 of the plan
+=========================
+
+The review of revision 2 found the cases in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R12
+     - dI and Iped reach vd through the mirrors' microsecond poles, so v_lag is 40 to 180 mV
+     - high
+     - dI and Iped steered on the output side, past the mirrors
+     - own row narrow; own run ``benches/own/vlag.sp``
+   * - R13
+     - a trimmed offset drifts with gm/I over temperature by 4 to 6 % FS
+     - high
+     - mirror and sink units swapped at CK
+     - own row offset_drift (40 seeds, -40 and 85 C against 27 C)
+   * - R14
+     - IM entering before MODn is carried to the wrong side at full scale
+     - high
+     - IM enters at the mirror diodes through a cascode
+     - row nonlinearity
+   * - R15
+     - the jitter budget omits the comparator and is spent by the input bias
+     - high
+     - comparator at 0.15 to 0.2 mV rms, every term in the noise bench
+     - row jitter
+   * - R16
+     - the fast corner's full-scale pulse sits at the clip
+     - medium
+     - fast pedestal below 5.1 us; over-range threshold per corner
+     - row nonlinearity at fast; own run ``make range``
+   * - R17
+     - the offset aim of 3 % FS fails its own drift row
+     - high
+     - sigma aim 1.5 % FS, about 0.7 % unit matching
+     - own row offset_drift; row offset
+   * - R18
+     - the CMFB is budgeted on vd alone, without the sinks' common-mode step
+     - medium
+     - CMFB linear over +-250 mV a side, common-mode transconductance >= 1 uS
+     - row cmfb_stability; own run ``make range``
+   * - R19
+     - the commutated bias mismatch and the A-slope delay are missing from the clean-pulse budget
+     - medium
+     - h about 2 mV or return sources matched within 0.2 %; td taken at the A slope
+     - own row narrow; ``benches/own/vlag.sp``
