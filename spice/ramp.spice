@@ -94,7 +94,8 @@ XMG0D sg0 sg0 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.
 XCH1A vh1 VSS sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9                                               ; CH1 0.25 pF, half to VSS: the pump integrates here in CK = 0 (on VG0 its current would move VG0)
 XCH1B vh1 VDD sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9                                             ; and half to VDD: VH1 powers up at VDD/2, near VG0, so the first join moves VH little
 XCH2  vh vg0 sky130_fd_pr__cap_mim_m3_1 w=23.45 l=23.45                                          ; CH2 1.1 pF to VG0: holds VH (Vch = 0 at power-up); Lp = Idn (T/4) / (2 n Vt (CH1 + CH2))
-XMT1  vh1 CK vh VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42    ; joins CH1 to CH2 during CK = 1 only: Iramp is constant through CK = 0
+XMT1  vh1 CK vh VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26    ; joins CH1 to CH2 during CK = 1 only: Iramp is constant through CK = 0
+XMT1D vh CKB vh VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42    ; half-size dummy on CKB: takes back the charge XMT1 leaves on CH2 at the CK fall (it made dI 0.65 % larger in CK = 1, about 0.25 us of pedestal, and moved with VDD)
 XMG   vpr vh sg VSS sky130_fd_pr__nfet_01v8_lvt w=19 l=4 ad=5.51 as=5.51 pd=38.58 ps=38.58      ; transconductor, 2.4 x the replica: Iramp = 1.2 IB at Vch = 0, between the corners' needs
 XMGD  sg sg VSS VSS sky130_fd_pr__nfet_01v8_lvt w=19 l=4 ad=5.51 as=5.51 pd=38.58 ps=38.58       ; its degeneration diode, 2.4 x the replica's
 * PMOS unit: Iramp / 4 each, W/L 0.5/8, every unit its own instance
