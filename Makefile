@@ -6,7 +6,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM      := signoff sim $(CONFIG)
 CORNERS  := tt,slow,fast
 
-.PHONY: all test unit cosim lock signoff pending demo own rin leak buflag servo trim windup comp glue stmux slopes seq clean
+.PHONY: all test unit cosim layout lock signoff pending demo own rin leak buflag servo trim windup comp glue stmux slopes seq clean
 
 all: test
 
@@ -28,10 +28,18 @@ build/seq/capwidth_seq_cosim.vvp: rtl/capwidth_seq.sv benches/seq_cosim_top.sv
 	mkdir -p build/seq
 	iverilog -g2012 -o $@ rtl/capwidth_seq.sv benches/seq_cosim_top.sv
 
+# The drawn core, from its netlist (build/layout/ca_core.gds).
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/ca_core.gds
+build/layout/ca_core.gds: layout/ca_core.tcl $(wildcard spice/*.spice)
+	@mkdir -p build; rm -f $@
+	$(MAGIC) layout/ca_core.tcl </dev/null > build/layout.log 2>&1; \
+	grep -E '^ca_core.tcl:|^Error' build/layout.log; test -s $@
+
 lock:
 	signoff lock
 
-signoff: cosim
+signoff: cosim layout
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
 pending:
