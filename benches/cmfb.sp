@@ -6,8 +6,13 @@ capwidth cmfb: common-mode loop gain and phase margin of ca + cmfb + CI, vd park
 * differential current only (its RC holds still at the loop's frequencies), at each end of the
 * swing, +-200 mV a side. Static phase: CK = 1, SIM = 1, the steered sinks 25 / 10 / 4 nA, the
 * sensor CX = 0.48 pF, CR = 0.19 pF with 1 pF pins at rest. pm_deg is the lower of the two ends.
+* Schematic figure: the loop is opened in ca and cmfb as spice/ draws them, since the extracted
+* ca_core has no VCMFB wire to open.
 .param vdd=1.8
 .options num_threads=1
+.include ../spice/ca_in.spice
+.include ../spice/ca.spice
+.include ../spice/cmfb.spice
 VDD vdd 0 {vdd}
 IBCA vdd ibca 100n
 IBCM vdd ibcm 100n

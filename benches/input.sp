@@ -8,8 +8,11 @@ capwidth input: loop gain and phase margin of the regulated common-gate inputs (
 * pin, at the largest (40 nA of sinks on S). Loads: each D into a PMOS mirror diode as in ca
 * (2 x W 2 / L 20); bias lines from a 50 nA NMOS unit and a 12.5 nA PMOS unit as in ca.
 * pm_deg is the lower of the two inputs.
+* Schematic figure: the loop is opened in ca_in as spice/ draws it, since the extracted ca_core
+* has no GO - GI wire to open.
 .param vdd=1.8
 .options num_threads=1
+.include ../spice/ca_in.spice
 VDD vdd 0 {vdd}
 VVS vs 0 0.85
 * bias lines as made in ca
