@@ -470,9 +470,9 @@ foreach net $allnets {
 }
 set x_start [expr {$index * $pitch + 2000}]
 
-set placed {}
 set row_data {}
 foreach row $rows {
+    puts "ca_core.tcl: row [llength $row_data]: [lmap device $row {lindex $device 0}]"
     set x $x_start
     set height 0
     set bottom 0
