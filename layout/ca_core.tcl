@@ -132,6 +132,11 @@ proc flatten {subckts name prefix netmap} {
                 dict set inner $port $net
             }
             lappend devices {*}[flatten $subckts $model $prefix$inst/ $inner]
+        } elseif {[dict exists $params m] && [dict get $params m] > 1} {
+            # a kit device with m: one drawn copy a unit, merged again by LVS
+            for {set unit 1} {$unit <= [dict get $params m]} {incr unit} {
+                lappend devices [list $prefix${inst}_m$unit $model $nets [dict remove $params m]]
+            }
         } else {
             lappend devices [list $prefix$inst $model $nets $params]
         }
