@@ -46,7 +46,7 @@ set paired {
 # ----------------------------------------------------------------------------
 
 set grid_um     0.005
-set pitch       160 ;# track and spine pitch, 0.8 um
+set pitch       320 ;# track and spine pitch, 1.6 um
 set track_w     64
 set strap_w     40
 set cap_strap_w 80
