@@ -31,7 +31,8 @@ rows are listed below from the bottom up, as build/layout.log prints them.
 | 13, 14 | free PMOS of ca and cmfb | 20 |
 
 CI is split into two antiparallel halves, so OUTP and OUTN each see one top plate and one bottom
-plate. The drawn core measures 393.1 x 347.0 um (1.364e5 um2). Area was not a goal of this cut.
+plate. The drawn core measures 449.1 x 453.4 um (2.036e5 um2, figure ca_core.area_um2). Area was
+not a goal of this cut.
 
 ## 2. Routing
 
@@ -40,20 +41,25 @@ capacitor nets. A net takes one metal2 track in every channel where it has a ter
 terminals reach their track on a vertical metal1 strap from a contact on the device's local
 interconnect, and MIM plates on a metal4 strap that drops to metal2 through a via stack. A net
 that appears in more than one channel is joined by a metal1 spine at the left of the rows, one
-column per net. Every port is labelled on its metal2 track in the top cell.
+column per net. Tracks and spines are 0.32 um wide on a 1.6 um pitch, twice the pitch first
+drawn, which took the coupling between the summing nodes P and N from 41 to 27 fF. Every port
+is labelled on its metal2 track in the top cell.
 
 The tracks of a channel are sorted by net name, and nothing else makes the two halves of a
 differential pair alike. Their wiring capacitances are listed below, from the extraction of
 `signoff run signoff/ca_core.toml` (Magic, capacitance only, all couplings summed).
 
-| net pair | wiring capacitance (fF) |
-|---|---|
-| P, N (summing nodes) | 107, 117 |
-| DP, DN (mirror diodes) | 165, 176 |
-| GOP, GON (booster outputs) | 92, 109 |
-| OUTP, OUTN | 223, 200 |
+| net pair | total (fF) | between the two (fF) |
+|---|---|---|
+| P, N (summing nodes) | 105, 108 | 27 |
+| DP, DN (mirror diodes) | 154, 156 | 39 |
+| GOP, GON (booster outputs) | 95, 104 | 19 |
+| OUTP, OUTN | 221, 207 | 97 |
 
-The whole core carries 2999 fF of wiring capacitance (figure ca_core.wiring_fF).
+About half of the 97 fF between OUTP and OUTN is what Magic extracts at the edges of the two CI
+halves themselves (18 fF for a lone 14 um MIM). Together with the loads to ground, the outputs
+carry about 10 % more differential capacitance than the 1.5 pF of CI (section 4). The whole core
+carries 3164 fF of wiring capacitance (figure ca_core.wiring_fF).
 
 ## 3. Matching
 
@@ -73,32 +79,52 @@ common-centroid (centroids 0.33 unit apart).
 
 ## 4. Verification
 
-The table below gives the state of the checks at this cut. DRC, LVS and extraction are from
-`signoff run signoff/ca_core.toml -j 2` on the extracted layout, and nl is from
-`signoff sim signoff/capwidth.toml nl --corner tt` with ca_core simulated from its extraction.
+The state of the checks at this cut is given below. DRC, LVS, extraction, the fault and
+core_offset are from `signoff run signoff/ca_core.toml -j 1` on the extracted layout. The nl
+line is from `signoff sim signoff/capwidth.toml nl --corner tt`, with ca_core simulated from its
+extraction and every other block from its schematic.
 
 | check | result |
 |---|---|
 | DRC, KLayout deck and Magic full rules | no violation |
 | LVS (Magic extraction, netgen) | 107 devices and 17 ports match |
-| pex | 2999 fF of wiring, capacitance only |
-| core_offset, tt, nominal | 0.66 % FS extracted, 0.37 % FS schematic |
-| core_offset, slow, 40 samples | -48.6 to 76.5 % FS extracted (sigma 28.7), 20 outside +-20 % FS |
-| core_offset, slow, 40 samples, schematic | -42.3 to 46.1 % FS (sigma 23.2), 15 outside |
-| nl at tt, whole circuit on the extracted core | NL_RESULT |
+| pex | 3164 fF of wiring, capacitance only |
+| fault spine_via_missing | caught by LVS |
+| core_offset, tt, nominal | 0.76 % FS extracted, 0.37 % FS schematic |
+| core_offset, slow, 40 samples, extracted | -43.9 to 53.5 % FS, sigma 23.0, 15 outside +-20 % FS |
+| core_offset, slow, 40 samples, schematic | -42.3 to 46.1 % FS, sigma 23.2, 15 outside |
+| nl at tt, dC = 0.0725 to 0.29 pF | 9.49, 13.84, 18.23, 22.68 us after six periods |
+| nl at tt, dC = 0 | a spurious EQ at 250 us, then one 16.05 us pulse |
 
-The core_offset row fails on the schematic as well, so its spread comes from the mismatch of the
-mirror and sink units, not from the drawing. Its bench (benches/core.sp) is a stand-in that uses
-the method of benches/offset.sp on ca_core alone.
+The core_offset row fails on the schematic by the same amount, so its spread comes from the
+mismatch of the mirror and sink units, not from the drawing. Its bench (benches/core.sp) is a
+stand-in that uses the method of benches/offset.sp on ca_core alone.
+
+The four upper nl points settle to a span of 17.59 us a full scale and a pedestal of 5.09 us
+(straight line through them), close to the schematic. The dC = 0 point fails as follows. At the
+pedestal the comparator must already be high when CK falls, and vd then stands only a few mV
+above zero. A copy of the nl deck at dC = 0 that also saves OUTP and OUTN (tt, not committed)
+was run on the schematic and on the first drawing (0.8 um pitch). From the same start, vd rose by
+137 mV in the first phase A on the schematic and by 122 mV on the extracted core, because the
+outputs' wiring adds about 10 % to the differential capacitance of CI. vd at the CK fall settled
+towards 13 mV on the schematic and fell to 7 mV on the extracted core, inside the comparator's
+hysteresis of 5 to 15 mV. In the nl run of this drawing the pulse at 225 us then starts 0.12 us
+late, glue's flop L records a period with no pulse, and EQ empties CI at the next CK rise. The
+nl post reads the last two pulses (5.02 and 16.05 us), hence a pedestal of 10.5 us and 23 % FS
+of nonlinearity.
 
 ## 5. Limits of this cut
 
-- The routing is not symmetric by construction. The halves of each pair differ by 5 to 15 % of
-  wiring capacitance (section 2), which sets a small deterministic offset (0.3 % FS at tt, nominal).
+- The pedestal margin above is the first item to close, in the design (glue's flop L samples Q
+  exactly at the CK fall) and in the layout (shorter output tracks, or CI trimmed for the wiring).
+  With the next CI of about 0.75 pF the same wiring is about 20 % of CI.
+- The routing is not symmetric by construction. The halves of each pair differ by 2 to 9 % of
+  wiring capacitance (section 2), which adds about 0.4 % FS of offset at tt (section 4).
 - The benches that open a loop inside the core (benches/input.sp, benches/cmfb.sp) run on the
   schematic, since the extracted core has no wire to open.
-- Resistors (res_high_po) are placed and routed by the script, and were checked by LVS on a trial
-  netlist only.
+- Resistors (res_high_po) and kit devices with m are placed and routed by the script, and were
+  checked by DRC and LVS on a trial netlist only.
+- Subcircuit parameters are not evaluated, so every device size must be a number in the netlist.
 - Antenna rules are not run.
 
 ## 6. Failures met
