@@ -1,17 +1,10 @@
 # ============================================================================
 # ca_core.tcl -- netlist-driven layout of the integrating core
 # ============================================================================
-#
-# Run by Magic in batch from the project root (make layout). Reads the ca_core
-# subcircuit and everything under it from spice/*.spice, places every device
-# with the kit's generators and routes every net, then writes
-# build/layout/ca_core.gds.
-#
-# Routing scheme: each row of devices has a channel below it for gate nets and
-# a channel above it for source, drain, body and capacitor nets. Each net gets
-# one metal2 track in each channel it appears in. Terminals reach their track
-# through a vertical metal1 strap (metal4 for MIM plates). Nets that appear in
-# more than one channel are joined by a metal1 spine left of the rows.
+
+# Run by Magic in batch from the project root (make layout); writes
+# build/layout/ca_core.gds. Only the tables of matched groups and pairs below
+# follow the netlist by hand.
 
 set top  ca_core
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -503,6 +496,10 @@ foreach row $rows {
 # ----------------------------------------------------------------------------
 # Channels and devices
 # ----------------------------------------------------------------------------
+# Each row has a channel below it for gate nets and one above it for source,
+# drain, body and capacitor nets, with one metal2 track a net. Terminals reach
+# their track on a vertical metal1 strap (metal4 for MIM plates), and a net in
+# more than one channel is joined by a metal1 spine left of the rows.
 
 set y 0
 set channels {}
