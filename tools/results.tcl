@@ -1,11 +1,12 @@
-# results.tcl -- writes the README's table of results from a signoff run.
+# ==============================================================================================
+# results.tcl -- README results table from the last signoff runs
+# ==============================================================================================
 #
-#   tclsh tools/results.tcl ?RUN_FOLDER? ?README?
+#   tclsh tools/results.tcl ?README?
 #
-# RUN_FOLDER (default build/signoff/capwidth) is what `signoff run signoff/capwidth.toml` leaves:
-# report.json, with the verdict and each row's item. The table goes between the README's lines "<!-- results: begin -->" and
-# "<!-- results: end -->". Every figure comes from the schematic (no block is extracted yet); the
-# table says so, and names the run. A missing or unreadable input is an error, not an empty table.
+# Reads build/signoff/NAME/report.json for each configuration signoff/NAME.toml and writes one
+# table between the README's lines "<!-- results: begin -->" and "<!-- results: end -->". A missing
+# or unreadable report is an error, not an empty table.
 
 package require json
 
@@ -22,41 +23,55 @@ proc slurp {path} {
     return $text
 }
 
-lassign [list {*}$argv build/signoff/capwidth README.md] run readme
-set report [json::json2dict [slurp [file join $run report.json]]]
-foreach key {verdict checks name} {
-    if {![dict exists $report $key]} { fail "$run/report.json has no $key" }
-}
-if {![dict exists $report checks spec items]} { fail "$run/report.json has no spec check" }
+# ---- configurations and pending rows ----
+set readme [expr {[llength $argv] ? [lindex $argv 0] : "README.md"}]
+set configs [lsort [lmap path [glob -nocomplain signoff/*.toml] {
+    if {[string match *.limits.toml $path]} continue
+    file rootname [file tail $path]
+}]]
+if {![llength $configs]} { fail "no configuration in signoff/" }
 
-# Each row's item text from signoff: "worst value unit (limits) at corner; spread", or why
-# nothing was measured. Rows that signoff/pending lists are marked so.
 set pending {}
 if {[file readable signoff/pending]} {
     foreach line [split [slurp signoff/pending] "\n"] {
         if {[regexp {^\s*(#|$)} $line]} continue
-        set key [lindex $line 0]
-        if {[regexp {^[^:]+:spec:(\S+)$} $key -> row]} { dict set pending $row 1 }
+        dict set pending [lindex $line 0] 1
     }
 }
 
+# ---- one row a spec item ----
 set table {}
-lappend table "| row | result | status |"
-lappend table "|---|---|---|"
-foreach item [dict get $report checks spec items] {
-    set row [dict get $item name]
-    set status [dict get $item status]
-    set text [string map {| /} [dict get $item text]]
-    if {[dict exists $pending $row]} { append status " (pending)" }
-    lappend table "| $row | $text | $status |"
+lappend table "| configuration | row | result | status |"
+lappend table "|---|---|---|---|"
+set verdicts {}
+set newest 0
+foreach name $configs {
+    set path build/signoff/$name/report.json
+    set report [json::json2dict [slurp $path]]
+    foreach key {verdict checks} {
+        if {![dict exists $report $key]} { fail "$path has no $key" }
+    }
+    if {![dict exists $report checks spec items]} { fail "$path has no spec check" }
+    lappend verdicts "$name SIGNOFF [dict get $report verdict]"
+    set newest [expr {max($newest, [file mtime $path])}]
+    foreach item [dict get $report checks spec items] {
+        set row [dict get $item name]
+        if {$row eq "corners"} continue
+        set status [dict get $item status]
+        set text [string map {| /} [dict get $item text]]
+        if {[dict exists $pending $name:spec:$row]} { append status " (pending)" }
+        lappend table "| $name | $row | $text | $status |"
+    }
 }
 
-set stamp [clock format [file mtime [file join $run report.json]] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
+# ---- into the README ----
+set stamp [clock format $newest -format "%Y-%m-%d %H:%M UTC" -gmt 1]
 set body [list \
-    "Made by tools/results.tcl from the run \`signoff run signoff/capwidth.toml\` ($stamp), the run that" \
-    "\`make test\` and CI make. Verdict: SIGNOFF [dict get $report verdict]. Every figure is simulated on the" \
-    "schematic (hand-written SPICE with estimated junction areas and wire loads); no block is extracted" \
-    "from a layout yet. A row marked pending is listed in signoff/pending with its reason." \
+    "Made by tools/results.tcl from \`make test\` ($stamp), the command that CI runs: \`signoff run\` on" \
+    "each configuration in signoff/. Verdicts: [join $verdicts {, }]. In capwidth every" \
+    "whole-circuit figure simulates the drawn core ca_core as extracted from its layout (capacitance" \
+    "only) and every other block as its schematic; benches that open a loop inside ca_core use its" \
+    "schematic and say so. A row marked pending is listed in signoff/pending with its reason." \
     "" {*}$table]
 
 set text [slurp $readme]
