@@ -1,7 +1,8 @@
-# pwmeas_test.tcl -- tests of tools/pwmeas.tcl, the pulse-width measurement of the benches.
-# Runs the tool as the benches do (tclsh tools/pwmeas.tcl ...) on the cases in tests/cases/pwmeas
-# and compares what it prints. Ends with the line "pwmeas: N passed, N failed"; exits 1 on a failure.
-# Run from the project's root: tclsh tests/pwmeas_test.tcl
+# ------------------------------------------------------------------------------------------------
+# pwmeas_test.tcl  tests of the pulse-width measurement
+# ------------------------------------------------------------------------------------------------
+
+# The tool runs as the benches run it, on the cases in tests/cases/pwmeas. Exits 1 on a failure.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set tool [file join $root tools pwmeas.tcl]
@@ -42,13 +43,13 @@ proc near {value expected tolerance} {
     expr {$value ne "" && [string is double -strict $value] && abs($value - $expected) <= $tolerance}
 }
 
-# A known answer: 11.034 us pulses. A tolerance of 1 ns catches a factor of 2, a swapped edge
+# A known answer: five 11.034 us pulses. A tolerance of 1 ns catches a factor of 2, a swapped edge
 # (50 - 11.034 us) and a lost interpolation (5 ns edges).
 lassign [run width ideal.txt] code output
 check "ideal PWM width is 11.034 us" [expr {$code == 0 && [near [figure $output width_us] 11.034 0.001]}] $output
 check "ideal PWM is settled" [near [figure $output settle_ns] 0 0.01] $output
 lassign [run widths ideal.txt] code output
-check "ideal PWM has three whole pulses" [expr {$code == 0 && [llength [split [string trim $output] "\n"]] == 3}] $output
+check "ideal PWM has five whole pulses" [expr {$code == 0 && [llength [split [string trim $output] "\n"]] == 5}] $output
 check "pulses start at the CK falls" [expr {[near [lindex [split $output "\n"] 1 0] 75.0025 0.001]}] $output
 
 # Edges in the other order: the trace starts high, so its first edge is a fall.
@@ -96,6 +97,36 @@ lassign [run pairs supply_pct_fs pwm_10.0.txt pwm_10.175.txt pwm_10.0.txt pwm_9.
 check "pairs picks the larger pair (first)" [near [figure $output supply_pct_fs] 1.0 0.001] $output
 lassign [run pairs supply_pct_fs pwm_10.0.txt] code output
 check "pairs with an odd count fails" [expr {$code == 1}] $output
+
+# Settling: the mean of the last two pulses against the two before. 8 ns passes with the known
+# width 5.300 us; 12 ns fails, falling or rising, and so do three pulses, too few to tell.
+lassign [run width settled.txt] code output
+check "settled run: width 5.300 us" [expr {$code == 0 && [near [figure $output width_us] 5.300 0.001]}] $output
+check "settled run: moved 8 ns" [near [figure $output settle_ns] 8.0 0.05] $output
+foreach {case why} {unsettled.txt "falling by 12 ns" rising.txt "rising by 12 ns" three.txt "three pulses only"} {
+    lassign [run width $case] code output
+    check "unsettled run ($why) fails" [expr {$code == 1 && [string match "Error: pwmeas:*" $output]}] $output
+}
+lassign [run nl pwm_5.0.txt pwm_9.375.txt unsettled.txt pwm_18.125.txt pwm_22.5.txt] code output
+check "nl with one unsettled point fails" [expr {$code == 1 && [string match "*Error: pwmeas:*" $output]}] $output
+lassign [run change drift_pct_fs pwm_10.0.txt pwm_9.9.txt rising.txt] code output
+check "change with one unsettled run fails" [expr {$code == 1}] $output
+
+# One clean pulse a period at the narrowest width, against the limit cycle of short pulses, a
+# second pulse in one period and EQ still firing.
+lassign [run clean narrow.txt v(xdut.eq)] code output
+check "narrow clean pulses: clean 1" [expr {$code == 0 && [figure $output clean] == 1}] $output
+check "narrow clean pulses: width 0.800 us" [near [figure $output width_us] 0.800 0.001] $output
+foreach {case why} {cycle.txt "limit cycle" double.txt "two pulses in a period" equalised.txt "EQ fires"} {
+    lassign [run clean $case v(xdut.eq)] code output
+    check "$why: clean 0" [expr {$code == 0 && [figure $output clean] eq "0"}] $output
+}
+lassign [run clean equalised.txt] code output
+check "without an EQ column, steady pulses are clean" [expr {$code == 0 && [figure $output clean] == 1}] $output
+lassign [run clean pwm_5.0.txt] code output
+check "clean without a CK column fails" [expr {$code == 1 && [string match "Error: pwmeas:*" $output]}] $output
+lassign [run clean narrow.txt v(nothere)] code output
+check "clean with a missing EQ column fails" [expr {$code == 1}] $output
 
 puts "pwmeas: $passed passed, $failed failed"
 exit [expr {$failed > 0}]

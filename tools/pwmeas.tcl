@@ -1,26 +1,21 @@
-# pwmeas.tcl -- pulse-width measurement for capwidth's benches.
-#
-# Reads the waveform files that the decks write with ngspice's wrdata (set wr_singlescale and
-# wr_vecnames: a header line of vector names, then one row a time point: time, then the vectors),
-# finds the pulses of one column and prints the figures that the specification's rows name, as
-# "name = number" lines. Any fault in the input (a missing file, a garbled or short row, time
-# running backwards, no complete pulse) prints "Error: ..." and exits 1, so the bench that called
-# it fails instead of reporting a number.
-#
-#   tclsh tools/pwmeas.tcl widths FILE ?COLUMN?           every whole pulse: start and width, in us
-#   tclsh tools/pwmeas.tcl width  FILE ?COLUMN?           width_us of the settled pulse, settle_ns
-#   tclsh tools/pwmeas.tcl nl     F0 F1 F2 F3 F4          dC = 0, FS/4, FS/2, 3FS/4, FS: pedestal_us,
-#                                                         span_us, nl_pct_fs, settle_ns
-#   tclsh tools/pwmeas.tcl change NAME REF F ?F ...?      NAME = largest |w(F) - w(REF)| in % FS
-#   tclsh tools/pwmeas.tcl pairs  NAME A1 B1 ?A2 B2 ...?  NAME = largest |w(A) - w(B)| in % FS
-#
-# COLUMN is a vector name of the header (default v(out)). The threshold is half the column's
-# range (min + max) / 2, which for a logic output is VDD/2 whatever the corner. The settled pulse
-# is the mean of the last two whole pulses; settle_ns is their difference, which tells whether the
-# loop had settled. FS is the specification's: 17.5 us.
+# ------------------------------------------------------------------------------------------------
+# pwmeas.tcl  pulse widths of the whole-circuit benches
+# ------------------------------------------------------------------------------------------------
+
+# Input is ngspice wrdata output written with wr_singlescale and wr_vecnames. Any fault in it, and
+# any run whose width is not yet steady, prints "Error: ..." and exits 1 so that the bench fails
+# rather than report a number.
 
 namespace eval pwmeas {
     variable fs_us 17.5
+    variable steady_ns 10.0
+    variable usage {
+    widths FILE ?COLUMN?             start and width of every whole pulse (us)
+    width  FILE ?COLUMN?             settled width_us, settle_ns
+    clean  FILE ?EQCOLUMN?           clean (1 or 0) over the last four CK periods, width_us
+    nl     F0 F1 F2 F3 F4            pedestal_us, span_us, nl_pct_fs, settle_ns
+    change NAME REF F ?F ...?        NAME = largest |w(F) - w(REF)| in % FS
+    pairs  NAME A1 B1 ?A2 B2 ...?    NAME = largest |w(A) - w(B)| in % FS}
 }
 
 proc pwmeas::fail {message} {
@@ -99,15 +94,74 @@ proc pwmeas::pulses {times values} {
     return $found
 }
 
-# The settled width in us and the difference of the last two pulses in ns.
+# Settled width in us and its last change in ns. The width is the mean of the last two whole
+# pulses, which averages the servo's two-period dither. A run is steady only when that mean is
+# within steady_ns of the mean of the two pulses before.
 proc pwmeas::settled {file {column v(out)}} {
+    variable steady_ns
     set found [pulses {*}[trace $file $column]]
-    if {[llength $found] < 2} { fail "$file has [llength $found] whole pulses in $column: two are needed" }
-    set a [lindex $found end-1 1]
-    set b [lindex $found end 1]
-    return [list [expr {($a + $b) / 2.0 * 1e6}] [expr {abs($b - $a) * 1e9}]]
+    if {[llength $found] < 4} { fail "$file has [llength $found] whole pulses in $column: four are needed to show it settled" }
+    set widths [lmap pulse [lrange $found end-3 end] {lindex $pulse 1}]
+    lassign $widths w1 w2 w3 w4
+    set before [expr {($w1 + $w2) / 2.0}]
+    set last [expr {($w3 + $w4) / 2.0}]
+    set change [expr {abs($last - $before) * 1e9}]
+    if {$change > $steady_ns} {
+        fail [format "%s has not settled: the width moved %.1f ns (%.4f to %.4f us) over two periods, more than %g ns" \
+            $file $change [expr {$before * 1e6}] [expr {$last * 1e6}] $steady_ns]
+    }
+    return [list [expr {$last * 1e6}] $change]
 }
 
+# Rising crossings of a column's mid level, interpolated.
+proc pwmeas::rises {times values} {
+    set threshold [expr {([tcl::mathfunc::min {*}$values] + [tcl::mathfunc::max {*}$values]) / 2.0}]
+    set found {}
+    for {set i 1} {$i < [llength $times]} {incr i} {
+        set v0 [lindex $values [expr {$i - 1}]]
+        set v1 [lindex $values $i]
+        if {$v0 < $threshold && $v1 >= $threshold} {
+            set t0 [lindex $times [expr {$i - 1}]]
+            lappend found [expr {$t0 + ($threshold - $v0) * ([lindex $times $i] - $t0) / ($v1 - $v0)}]
+        }
+    }
+    return $found
+}
+
+# One clean pulse a period: each of the last four CK periods, from a CK fall to the next, holds
+# exactly one whole pulse and no rise of EQ. CK falls are the rises of the inverted trace.
+proc pwmeas::clean {file {eq ""}} {
+    lassign [trace $file v(ck)] times clock
+    set low [tcl::mathfunc::min {*}$clock]
+    set high [tcl::mathfunc::max {*}$clock]
+    if {$high - $low < 0.1} { fail "$file: v(ck) never switches" }
+    set falls [rises $times [lmap v $clock {expr {-$v}}]]
+    if {[llength $falls] < 5} { fail "$file holds [llength $falls] CK falls: five are needed for four periods" }
+    set falls [lrange $falls end-4 end]
+    set found [pulses {*}[trace $file v(out)]]
+    set equalised {}
+    if {$eq ne ""} {
+        lassign [trace $file $eq] eqtimes eqvalues
+        if {[tcl::mathfunc::max {*}$eqvalues] - [tcl::mathfunc::min {*}$eqvalues] >= 0.1} {
+            set equalised [rises $eqtimes $eqvalues]
+        }
+    }
+    set counts {}
+    set ok 1
+    foreach from [lrange $falls 0 end-1] to [lrange $falls 1 end] {
+        set count 0
+        foreach pulse $found {
+            lassign $pulse start width
+            if {$start >= $from - 1e-7 && $start + $width < $to - 1e-7} { incr count }
+        }
+        foreach rise $equalised {
+            if {$rise >= $from && $rise < $to} { set ok 0 }
+        }
+        if {$count != 1} { set ok 0 }
+        lappend counts $count
+    }
+    return [list $ok $counts [llength $equalised]]
+}
 # Largest absolute value of a list, with its index: the worst whichever order the values come in.
 proc pwmeas::worst {numbers} {
     set best 0.0
@@ -145,6 +199,7 @@ proc pwmeas::say {name value} {
 
 proc pwmeas::main {argv} {
     variable fs_us
+    variable usage
     set rest [lassign $argv command]
     switch -- $command {
         widths {
@@ -157,6 +212,19 @@ proc pwmeas::main {argv} {
         width {
             if {[llength $rest] < 1 || [llength $rest] > 2} { fail "usage: width FILE ?COLUMN?" }
             lassign [settled {*}$rest] width settle
+            say width_us $width
+            say settle_ns $settle
+        }
+        clean {
+            if {[llength $rest] < 1 || [llength $rest] > 2} { fail "usage: clean FILE ?EQCOLUMN?" }
+            lassign [clean {*}$rest] ok counts equalised
+            if {!$ok} {
+                puts "pulses in the last four periods: $counts, EQ rises in the run: $equalised"
+                say clean 0
+                return
+            }
+            lassign [settled [lindex $rest 0]] width settle
+            say clean 1
             say width_us $width
             say settle_ns $settle
         }
@@ -188,7 +256,7 @@ proc pwmeas::main {argv} {
             set changes [lmap {a b} $rest {expr {([lindex [settled $a] 0] - [lindex [settled $b] 0]) / $fs_us * 100.0}}]
             say $name [lindex [worst $changes] 0]
         }
-        default { fail "unknown command '$command': widths, width, nl, change or pairs" }
+        default { fail "unknown command '$command', usage:$usage" }
     }
 }
 
