@@ -50,16 +50,20 @@ XPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.2
 XN A C B VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XP A CB B VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends glue_tg
-* static master-slave flop, takes D at the rising edge of C; QO = D sampled. Both clock phases
-* are made here from C (CP = C buffered, CN = /C), one inverter apart, as in a standard cell.
+* static master-slave flop, takes D at the rising edge of C; QO = D sampled
+* C is squared by two inverters first, because CKB's edge is slow at slow corner. The slave's
+* input gate opens on C1, one inverter ahead of CN, so that it is shut before the master opens at
+* the falling edge. (With both on CN and CP, D raced through flop L at the CK rise at slow.)
 .subckt glue_dff D C QO VDD VSS
-XB1 C CN VDD VSS glue_inv
+XB0 C C0 VDD VSS glue_inv
+XB3 C0 C1 VDD VSS glue_inv
+XB1 C1 CN VDD VSS glue_inv
 XB2 CN CP VDD VSS glue_inv
 XT1 D M1 CN CP VDD VSS glue_tg
 XI1 M1 M2 VDD VSS glue_inv
 XI2 M2 M3 VDD VSS glue_inv wn=0.42 wp=0.42 l=1
 XT2 M3 M1 CP CN VDD VSS glue_tg
-XT3 M2 S1 CP CN VDD VSS glue_tg
+XT3 M2 S1 C1 CN VDD VSS glue_tg
 XI3 S1 QO VDD VSS glue_inv
 XI4 QO S3 VDD VSS glue_inv wn=0.42 wp=0.42 l=1
 XT4 S3 S1 CN CP VDD VSS glue_tg

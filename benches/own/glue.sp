@@ -4,7 +4,10 @@
 *  period 2: clipped (Q still high at the CK rise at 150 us)  -> EQ expected at 150 us
 *  period 3: normal (Q falls at 152 us, pulse 165..185 us)
 *  period 4: no pulse (Q low at the CK fall at 225 us)        -> EQ expected at 250 us
-*  periods 5, 6: normal                                        -> no EQ at 200, 300 us
+*  periods 5, 6: normal                                        -> no EQ at 300, 350 us
+*  period 7: Q rises 10 ns before the CK fall and falls 0.5 us after it (narrowest width)
+*  period 8: Q falls 10 ns before the CK rise at 450 us (widest width before the clip)
+*  period 9: normal                                            -> no EQ at 400, 450, 500 us
 * Loads: OUT 100 fF (pin) ; SIM, SIMB, CKB, EQ, EQB 20 fF each (ca's switch gates); TESTB 10 fF.
 .param vdd=1.8
 .options num_threads=1
@@ -16,7 +19,10 @@ Vq q0 0 pwl(0 0 15u 0 15.005u {vdd} 35u {vdd} 35.005u 0
 + 115u 0 115.005u {vdd} 152u {vdd} 152.005u 0
 + 165u 0 165.005u {vdd} 185u {vdd} 185.005u 0
 + 265u 0 265.005u {vdd} 285u {vdd} 285.005u 0
-+ 315u 0 315.005u {vdd} 335u {vdd} 335.005u 0)
++ 315u 0 315.005u {vdd} 335u {vdd} 335.005u 0
++ 374.985u 0 374.99u {vdd} 375.5u {vdd} 375.505u 0
++ 415u 0 415.005u {vdd} 449.985u {vdd} 449.99u 0
++ 465u 0 465.005u {vdd} 485u {vdd} 485.005u 0)
 Rq q0 q 1k
 Vt t0 0 pwl(0 0 100u 0 100.005u {vdd} 200u {vdd} 200.005u 0)
 Rt t0 test 1k
@@ -32,7 +38,7 @@ Ctb testb 0 10f
 .nodeset v(xg.xfh.m1)=0 v(xg.xfh.s1)={vdd} v(xg.h)=0 v(xg.xfl.m1)=0 v(xg.xfl.s1)={vdd} v(xg.l)=0 v(xg.x)={vdd}
 .control
 set num_threads=1
-tran 5n 350u 0 20n
+tran 5n 520u 0 20n
 let vq2 = v(vdd)[0]/2
 * truth table: (time, CK, Q) -> OUT, SIM, SIMB, CKB, TESTB
 let err = 0
@@ -148,9 +154,17 @@ let te2u = 1e6*te2
 echo "eq1_at_us = $&te1u"
 echo "eq2_at_us = $&te2u"
 echo "eq_width_us = $&tw"
-meas tran eqsum integ v(eq) from=1u to=350u
+meas tran eqsum integ v(eq) from=1u to=520u
 let extra = 1e6*eqsum/v(vdd)[0] - 2*tw
 echo "eq_extra_us = $&extra"
+meas tran tn1 when v(out)=vq2 rise=1 td=370u
+meas tran tn2 when v(out)=vq2 fall=1 td=370u
+meas tran tc1 when v(out)=vq2 rise=1 td=420u
+meas tran tc2 when v(out)=vq2 fall=1 td=420u
+let narrow = 1e6*(tn2 - tn1)
+let widest = 1e6*(tc2 - tc1)
+echo "out_narrow_us = $&narrow"
+echo "out_widest_us = $&widest"
 meas tran ig avg i(vdd) from=0 to=350u
 let iavg = -1e6*ig
 echo "idd_avg_ua = $&iavg"
