@@ -1,30 +1,15 @@
-* glue: the hand-written CMOS gates of capwidth between comp, ca and the pin OUT
-*
-* Ports: VDD VSS CK Q TEST OUT SIM SIMB CKB TESTB EQ EQB
-*   CK    the 20 kHz clock (1 = phase A)      Q     comp's output
-*   TEST  self-test select (static)           OUT   Q and /CK: the pulse pin (100 fF + sequencer)
-*   SIM   CK or OUT, SIMB its complement: IM's sign in ca (SIM = 1: IM pulls vd down)
-*   CKB   /CK for ca's MODn and steering      TESTB /TEST
-*   EQ    equalising switch across CI in ca (EQB its complement)
-*
-* OUT = NOR(/Q, CK): CK and Q are independent inputs of one gate, so no hazard at the CK edges;
-* SIM = /NOR(CK, OUT).
-*
-* Clip detector (review R9): flop H takes Q at each CK rise (Q still high: the pulse was clipped at
-* T/2); flop L takes /Q at each CK fall (Q still low: no pulse in that period). While H or L holds,
-* EQ closes for the one-shot pulse P after each CK rise. P is derived from CK alone: node X (= /CK)
-* is pulled down after a CK rise through a long NMOS stack into a 1 pF MIM, so the delayed copy XD
-* rises ~1.5 us later, P = CK and /XD. A short EQ, not all of phase A: CI is emptied, then phase A
-* still drives vd up through VH, so the next CK fall sees Q = 1 and the flags clear (an EQ held for
-* all of phase A would keep Q low and flag itself forever). After EQ vd = 0 lies inside the
-* hysteresis, so Q keeps its state; the loop settles from vd = 0 within a few periods.
-* The flops power up in an unknown state: at most one spurious EQ follows, which is harmless.
-* Flops are static master-slave flops that make both clock phases locally from one clock input.
-* (First cut: the flops took CKB and CKI from the shared inverters, and CKI also drove the
-* one-shot's ~0.3 pF of long gates; its slow fall overlapped CKB and flop H raced through at the
-* CK fall at ff 85 C. The one-shot now has its own clock driver, CKO.)
-*
-* Departures from the plan: EQ and EQB are glue outputs (blocks.md), not in the plan's port list.
+* ------------------------------------------------------------------------------------------------
+* glue.spice  gates and clip detector between comp, ca and OUT
+* ------------------------------------------------------------------------------------------------
+
+* OUT = NOR(/Q, CK) takes CK and Q into one gate, so it has no hazard at the CK edges.
+* Flop H takes Q at each CK rise (the pulse was clipped at T/2) and flop L takes /Q at each CK fall
+* (no pulse in that period). While either holds, EQ shorts CI for the one-shot P after the next CK
+* rise. P ends about 8.5 us into phase A at tt (6.9 to 10.9 us over the corners), so that the rest
+* of phase A brings vd near the level a mid-range width needs at the CK fall. The first pulse
+* after a range fault then starts close to balance instead of about 6 us long. EQ must release
+* well before the CK fall, or Q stays low and L flags again.
+* The flops power up in an unknown state, so at most one spurious EQ follows power-up.
 
 .subckt glue VDD VSS CK Q TEST OUT SIM SIMB CKB TESTB EQ EQB
 
@@ -72,7 +57,7 @@ XT4 S3 S1 CN CP VDD VSS glue_tg
 * ---- clock, test ----
 XICK CK CKB VDD VSS glue_inv wn=1 wp=2  ; CKB drives ca's MODn and steering gates (a few 10 fF)
 XICK2 CKB CKI VDD VSS glue_inv  ; local CK for flop H and the gates
-XICK3 CKB CKO VDD VSS glue_inv wn=0.84 wp=1.68  ; CK for the one-shot's long gates (~0.3 pF), kept off CKI
+XICK3 CKB CKO VDD VSS glue_inv wn=0.84 wp=1.68  ; the one-shot's own clock, kept off CKI
 XITB TEST TESTB VDD VSS glue_inv  ; TESTB, static
 
 * ---- OUT = Q and /CK, buffered for 100 fF ----
@@ -87,16 +72,27 @@ XIO3 OUTI OUTC VDD VSS glue_inv  ; OUT copy for SIM, so the pin load does not sl
 XIS SIMB SIM VDD VSS glue_inv wn=1 wp=2  ; SIM drives ca's IM steering pair
 
 * ---- one-shot P after each CK rise ----
-* X falls slowly after CK rises: five nfet 0.42/15 in series (~1 uA at Vgs = VDD) into 1 pF.
-* (0.42/20 was tried first: its model bin stops ngspice at ss -40 C with Pclm < 0.)
+* X falls slowly after CK rises through sixteen nfet 0.42/15 in series into 2 pF. Only the top
+* device switches, so the stack does not load CKO. L = 20 stops ngspice at ss -40 C (Pclm < 0).
 XXP X CKO VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; resets X to VDD at once when CK falls
-XXN1 X CKO XS1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; weak pull-down: with the MIM it sets P ~ 1.5 us
-XXN2 XS1 CKO XS2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; weak pull-down, in series
-XXN3 XS2 CKO XS3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; weak pull-down, in series
-XXN4 XS3 CKO XS4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; weak pull-down, in series
-XXN5 XS4 CKO VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; weak pull-down, in series
-XCX X VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22  ; ~1 pF: the one-shot's timing capacitor
-XIX X XD VDD VSS glue_inv wn=0.42 wp=0.84 l=1  ; XD = CK delayed ~1 us (rising edge only); slow input: L = 1 limits its crowbar current
+XXN1 X CKO XS1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XXN2 XS1 VDD XS2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XXN3 XS2 VDD XS3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XXN4 XS3 VDD XS4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XXN5 XS4 VDD XS5 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XXN6 XS5 VDD XS6 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XXN7 XS6 VDD XS7 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XXN8 XS7 VDD XS8 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XXN9 XS8 VDD XS9 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XXN10 XS9 VDD XS10 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XXN11 XS10 VDD XS11 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XXN12 XS11 VDD XS12 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XXN13 XS12 VDD XS13 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XXN14 XS13 VDD XS14 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XXN15 XS14 VDD XS15 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XXN16 XS15 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCX X VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31  ; about 2 pF
+XIX X XD VDD VSS glue_inv wn=0.42 wp=0.84 l=1  ; slow input, L = 1 limits its crowbar current
 XIX2 XD XDN VDD VSS glue_inv  ; /XD
 XNP CKI XDN PB VDD VSS glue_nand2  ; PB = /(CK and /XD)
 
