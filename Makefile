@@ -69,3 +69,12 @@ seqcosim: cosim
 
 clean:
 	rm -rf build
+
+# Clean pulses over the width range (results recorded in doc/own-runs.md).
+.PHONY: range narrow vlag
+range:
+	$(SIM) range --corner $(CORNERS) -j 2
+narrow:
+	$(SIM) narrow --corner $(CORNERS) -j 2
+vlag:
+	$(SIM) vlag --corner $(CORNERS) -j 2

@@ -19,7 +19,7 @@ foreach pr 1e-6 0.4 0.8 1.2 1.6
   alterparam dcx = $dv
   reset
   save v(out)
-  tran 20n 300u
+  tran 20n $&tstop
   wrdata demo_{$pr}.txt v(out)
   echo "pressure_atm = $pr"
   let cx_pf = cx * 1e12

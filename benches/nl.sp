@@ -1,7 +1,7 @@
 * capwidth nl bench: pulse width at dC = 0, 0.0725, 0.145, 0.2175, 0.29 pF, typical trim codes
-* Whole circuit as transistors (schematic). Each point runs NPER periods from near the settled
-* state and writes OUT; tools/pwmeas.tcl (the bench's post) takes the mean of the last two whole
-* pulses and prints pedestal_us, span_us and nl_pct_fs (end-point, % of FS = 17.5 us).
+* Whole circuit as transistors (schematic). Each point runs settle_periods periods (start.inc)
+* from near balance and writes OUT. The post takes the mean of the last two whole pulses, fails
+* a point that has not settled, and prints pedestal_us, span_us and nl_pct_fs (end-point, % FS).
 .param vdd=1.8
 .param vsup={vdd}
 .param dcx=0
@@ -15,7 +15,7 @@ foreach d 0 0.0725e-12 0.145e-12 0.2175e-12 0.29e-12
   alterparam dcx = $d
   reset
   save v(out)
-  tran 20n 300u
+  tran 20n $&tstop
   set n = "$&k"
   wrdata nl_{$n}.txt v(out)
   let k = k + 1

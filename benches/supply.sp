@@ -15,7 +15,7 @@ foreach d 0 0.29e-12
     alterparam vsup = $v
     reset
     save v(out)
-    tran 20n 300u
+    tran 20n $&tstop
     wrdata supply_{$d}_{$v}.txt v(out)
     destroy all
   end

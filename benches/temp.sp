@@ -16,7 +16,7 @@ foreach t 27 -40 -10 55 85
   reset
   option temp = $t
   save v(out)
-  tran 20n 300u
+  tran 20n $&tstop
   wrdata temp_{$t}.txt v(out)
   destroy all
 end

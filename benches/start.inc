@@ -1,0 +1,34 @@
+* ------------------------------------------------------------------------------------------------
+* start.inc  whole-circuit start state near balance for a given width
+* ------------------------------------------------------------------------------------------------
+
+* The including file sets ic_tau, the width expected at balance, and tic, the temperature. A start
+* state is a guess, not a result, so each bench runs settle_periods whole periods and pwmeas then
+* checks that the width is steady. The decks run "tran 20n $&tstop" and read the last periods
+* from tlast. The circuit's values that the guess rests on are set here once.
+
+* ---- run length ----
+.param settle_periods = 10
+.csparam tstop = {settle_periods * 50u}
+.csparam tlast = {(settle_periods - 2) * 50u}
+.csparam vsup_value = {vsup}
+
+* ---- circuit values ----
+* CI and the steered currents of ca, the comparator's low trip point and the outputs' common mode
+.param ic_ci  = 1.5p
+.param ic_di  = 26n
+.param ic_im  = 10.5n
+.param ic_vl  = -1.2m
+.param ic_cm  = 0.76
+
+* Servo hold nodes and the ramp's foot at a CK rise, from benches/own/servo.sp at 27 C, moved by
+* their temperature coefficients. The corner is told by its supply.
+.param ic_vh = {(vdd < 1.7 ? 0.779 : (vdd > 1.9 ? 0.670 : 0.724)) - 1.94m * (tic - 27)}
+.param ic_vr = {(vdd < 1.7 ? 0.652 : (vdd > 1.9 ? 0.587 : 0.613)) - 1.18m * (tic - 27)}
+
+* ---- integrator at the CK rise ----
+* VL less phase C's fall over T/2 - tau, with Isig = dC 0.6 V / 25 us
+.param ic_vd = {ic_vl - 0.5 * (ic_di - ic_im - dcx * 0.6 / 25u) * max(25u - ic_tau, 0) / ic_ci}
+
+.ic v(xdut.xramp.vh)={ic_vh} v(xdut.xramp.vh1)={ic_vh} v(xdut.xramp.vr)={ic_vr}
+.ic v(xdut.outp)={ic_cm + ic_vd / 2} v(xdut.outn)={ic_cm - ic_vd / 2}
