@@ -3,7 +3,7 @@
 * range.sp  width range over OT, GT and dC
 * ------------------------------------------------------------------------------------------------
 
-* Whole circuit as transistors, OT 0 and 31, GT 0 and 15, dC 0 and 0.29 pF, six periods each from
+* Whole circuit as transistors, OT 0 and 31, GT 0 and 15, dC 0 and 0.29 pF, settle_periods each from
 * the start state of those codes. The post prints, for each case, whether the last four periods
 * held one clean pulse each, and the settled width.
 .param vdd  = 1.8

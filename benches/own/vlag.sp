@@ -25,7 +25,7 @@ wrdata vlag.txt v(out) v(ck) v(xdut.eq)
 let vd = v(xdut.outp) - v(xdut.outn)
 
 * ---- phase-B line ----
-let tfall = tstop[0] - 25u
+let tfall = tstop - 25u
 let tb1 = tfall + 5u
 let tb2 = tfall + 8.5u
 let tb05 = tfall + 0.5u

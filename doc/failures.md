@@ -140,3 +140,52 @@ simulations (signoff sim) unless a line says otherwise.
   own rate, (dI - IM - Isig) / (dI + IM - Isig), about 0.37 a period; after a stopped CK the first
   pulses clip and the decay starts later. Open, first attempt; a likely fix is to equalise to
   the settled CK-rise level of vd rather than to vd = 0 (not tried).
+
+## Clean pulses and measurement
+
+Figures in this section are from the schematic with the first-cut current amplifier (CI 1.5 pF,
+dI and Iped through the mirrors), run on 2026-12-23 by `signoff sim` at the corners named.
+
+- **Comparator too slow and too wide for short pulses.** The first cut's single latch (ratio 1.3
+  in weak inversion) gave 7.6 to 11.9 mV of hysteresis and about 0.4 us of delay. Fix: a
+  preamplifier whose gain is set by a load ratio (a = 0.65) ahead of a small latch (ratio 1.6),
+  and an output copy of one latch node against a fixed sink. Result: 1.4 to 2.9 mV, 106 to
+  144 ns at 9 mV/us, 0.15 to 0.18 mV rms, at most 2.85 uA (`make comp`). Two sizings were
+  dropped on the way: latch loads at L = 0.5 um lost their hysteresis at fast (0.12 mV), and
+  preamplifier loads of 2.8 um at 0.6 uA met the noise but took 175 ns at fast.
+- **Flop L raced at the CK rise at slow, so EQ fired without a fault.** CKB's edge is slow at
+  the slow corner, and the slave's input gate was still on when the master opened. The glue
+  bench had not shown it because it ended at the CK rise where it happened. Fix: each flop
+  squares its clock with two inverters and shuts the slave one inverter ahead of the master.
+  The glue bench now runs to 520 us with the narrowest (0.5 us) and widest (24.985 us) pulses,
+  and EQ fires only after the two planted faults at every corner.
+- **Figures taken before the loop settled.** The measurement now fails a run whose mean width
+  over the last two periods differs from that of the two before by more than 10 ns. With six
+  periods from the start state it failed the vlag run at tt (159 ns) and five of the eight range
+  cases at tt (up to 262 ns). The run length is one parameter, settle_periods in
+  benches/start.inc.
+- **The first period of a run is not a settled period.** At dC = 0 the first phase A rises
+  16 to 17 mV more than a settled one (tt, OT = 0 and 31), and the output common mode swings from
+  0.85 to 0.65 V in its first 5 us, because the inputs and the common-mode loop start from a DC
+  operating point that carries no sensor current. The error of the first pulse runs from +1.3 us
+  at dC = 0 to -3.65 us at full scale (nl at tt, ten periods). Fix, first attempt: the start
+  state carries a correction linear in dC fitted to that run (benches/start.inc). Before the
+  fit, dC = 0 still moved 22 ns over the last two periods of ten, with a slow tail of about
+  -20 ns a period whose cause is not isolated (in a three-period run at OT = 31 the servo's hold
+  node drifted +0.3 mV a period). RESULT_AFTER_FIT
+- **The narrowest width is not one clean pulse a period on the first-cut current amplifier.**
+  At OT = 0, dC = 0 the loop cycles with period 3 or 4 at tt, slow and fast (at slow 8.88, 4.69,
+  1.75 us, no pulse, EQ). Cause: vd keeps rising for about 1.5 us after the CK fall, because dI
+  and Iped pass the mirrors. The phase-B line lies 34.7 mV above vd at the CK fall (v_lag, tt,
+  `make vlag`), against a budget of 1 mV. Fix: the revised current amplifier (dI and Iped past
+  the mirrors, CI near 0.75 pF). Open until it is run.
+- **Recovery after a range fault took 5 periods.** The equalising pulse left vd at 0 early in
+  phase A, so the first pulse after the fault came out about 6 us long and the loop decayed from
+  there at about 0.37 a period. Fix: EQ now holds CI shorted until about 8.5 us into phase A, so
+  that vd at the CK fall is near what a mid-range width needs. At tt and dC = 0.145 pF the third
+  pulse after an open pin or an over-range is within 0.11 us (0.6 % FS) (`make windup`). The
+  ends of the range were not run, and a hand estimate leaves about 1.7 % FS at dC = 0.
+- **No recovery help after a stopped CK.** Neither flop is clocked while CK is low, so no flag
+  is set and no EQ follows the restart. After a 200 us stop the widths are 20.59, 19.19, 17.87
+  and 15.92 us against 13.73 us (tt). Open: a CK-low timeout that sets a flag is the likely fix
+  (not built).

@@ -56,29 +56,96 @@ steps hold, its absolute Iped at a code is now two units less.
 The step 1 - IM(n)/IM(n+1) grows from 1.33 to 1.63 % over the range, as the plan's span law
 S8 (1 - 0.015 (GT - 8)) gives; each step is 1/67 of the nominal span.
 
-## R9: the clip detector (`make glue`)
+## R9: the clip detector (`make glue`, `make windup`)
 
-Truth table of glue at tt: 0 errors. The bench clips a pulse at 150 us and drops one at 225 us;
-EQ fires at the next CK rises (150 and 250 us) and nowhere else, 1.56 us wide. OUT follows CK by
-0.74 ns and rises in 1.37 ns into 100 fF; no glitch on OUT at CK edges (1 uV).
+Glue alone, run on 2026-12-23 with the squared flop clocks and the long equalising pulse. The
+bench clips a pulse at 150 us, drops one at 225 us, and then gives the narrowest pulse (Q rises
+10 ns before the CK fall, OUT 0.5 us) and the widest (Q falls 10 ns before the CK rise, OUT
+24.985 us). EQ fires after the two faults only.
 
-Recovery of the whole loop (`make windup`, tt, dC = 0.145 pF, settled width about 13.75 us; the
-pulses after the input returns, in us):
+| figure | tt | slow | fast |
+|---|---|---|---|
+| truth-table errors | 0 | 0 | 0 |
+| EQ at (us) | 150, 250 | 150, 250 | 150, 250 |
+| EQ width (us) | 8.52 | 10.87 | 6.93 |
+| EQ elsewhere (us of EQ high) | -0.015 | 0.004 | 0.022 |
+| OUT glitch at a CK edge with Q low (mV) | 0.001 | 0.0002 | 0.075 |
+| OUT at the narrowest / widest Q (us) | 0.500 / 24.985 | 0.4997 / 24.985 | 0.5001 / 24.985 |
 
-| disturbance | pulses after the return | error after 3 periods |
-|---|---|---|
-| below range as an open CX pin acts on the charge (dC = -0.19 pF), 50 to 150 us | 20.04, 16.03, 14.58, 14.04, 13.86, 13.77 | about +0.8 us (4.7 % FS) |
-| over-range, dC = 0.405 pF, 50 to 150 us (the pulse clips at 25 us) | 19.91, 15.98, 14.57, 14.04, 13.85, 13.77 | about +0.8 us (4.7 % FS) |
-| CK stopped low 50 to 250 us | 25.0, 22.53, 18.56, 16.16 | +4.8 us after 3, +2.4 us after 4 |
+Before the flop fix the same bench at slow showed a false EQ at the CK rise at 350 us.
 
-The loop comes back each time and never locks up, but it decays at its natural rate (about 0.37
-a period) from where the equalising pulse leaves it: within 1 % FS only after 5 periods from a
-range fault and later after a stopped CK, against the plan's 3 periods (signoff/pending).
+Recovery of the whole loop (`make windup`, tt, dC = 0.145 pF; the pulses after the input
+returns, in us). The first-cut rows were run on 2026-12-22 with the first-cut comparator and a
+1.5 us EQ; the rows marked 8.5 us EQ were run on 2026-12-23 with the comparator and glue of that
+date.
+
+| disturbance | EQ | pulses after the return | error after 3 periods |
+|---|---|---|---|
+| below range as an open CX pin acts on the charge (dC = -0.19 pF), 50 to 150 us | 1.5 us | 20.04, 16.03, 14.58, 14.04, 13.86, 13.77 | about +0.8 us (4.7 % FS) |
+| over-range, dC = 0.405 pF, 50 to 150 us (the pulse clips at 25 us) | 1.5 us | 19.91, 15.98, 14.57, 14.04, 13.85, 13.77 | about +0.8 us (4.7 % FS) |
+| CK stopped low 50 to 250 us | 1.5 us | 25.0, 22.53, 18.56, 16.16 | +4.8 us after 3, +2.4 us after 4 |
+| over-range, as above | 8.5 us | 14.47, 14.01, 13.83, 13.78, 13.74, 13.73 | +0.11 us (0.6 % FS) |
+| below range, as above | 8.5 us | 14.51, 14.02, 13.84, 13.78, 13.74, 13.75 | +0.11 us (0.6 % FS) |
+| CK stopped low 50 to 250 us | 8.5 us | 20.59, 19.19, 17.87, 15.92 | +4.1 us after 3, +2.2 us after 4 |
+
+The settled width in these runs is about 13.73 us. With the long EQ, the vd that an equalised
+phase A leaves at the CK fall is near what a mid-range width needs, so the first pulse after a
+range fault is 0.75 us long instead of about 6 us, and the third is within 1 % FS. At the ends of
+the range the first error is larger. A hand estimate from the first cut's phase slopes gives
+about +3.9 us at dC = 0 and -1.8 us at full scale, which at a decay of 0.42 a period still leaves
+about 0.3 us (1.7 % FS) after three periods at dC = 0. Those cases were not run.
+A stopped CK sets no flag, because neither flop is clocked while CK is low, so no EQ follows the
+restart and vd climbs back from the rail at the loop's own pace.
 
 ## Comparator (`make comp`)
 
-Hysteresis over input common mode 0.6 to 1.1 V: 11.0 to 11.9 mV at tt, 10.2 to 11.2 mV at slow,
-7.6 to 8.1 mV at fast, centred within 3 uV; delay at 3 mV/us 388 to 403 ns (tt); 1.9 to 2.0 uA.
+The preamplifier-and-latch comparator, run on 2026-12-23. Trip points come from a
+0.3 mV/us triangle, the delay from a 9 mV/us step (phase A's slope) to Q at mid-supply, and the
+noise from .noise at the preamplifier's output (1 kHz to 1 GHz) divided by its gain, at vd = 0.
+Ranges span input common modes of 0.6, 0.85 and 1.1 V.
+
+| figure | tt | slow | fast | aim |
+|---|---|---|---|---|
+| hysteresis (mV) | 2.46 to 2.51 | 2.93 to 2.95 | 1.37 to 1.41 | about 2 |
+| centre of the trip points (uV) | -2 to 0 | -3 to -2 | 1 to 2 | |
+| delay, rising / falling (ns) | 121 to 123 / 120 to 123 | 106 to 107 / 107 to 116 | 142 to 144 / 132 to 134 | <= 150 |
+| input noise (mV rms) | 0.166 | 0.151 | 0.182 | 0.15 to 0.2 |
+| preamplifier gain | 9.7 | 9.0 | 9.5 | |
+| supply current, Q high / low (uA) | 2.57 to 2.64 / 2.73 to 2.80 | 2.57 to 2.68 / 2.75 to 2.85 | 2.60 to 2.65 / 2.76 to 2.81 | <= 3 |
+
+The latch's own noise, divided by the preamplifier's gain, is not in the noise figure. The first
+cut gave 7.6 to 11.9 mV and 388 to 403 ns at 3 mV/us.
+
+## Width range (`make range`, `narrow`, `make vlag`)
+
+Closed loop, whole circuit, with the first-cut current amplifier and the comparator and glue of
+2026-12-23, run on 2026-12-23. Each case ran six periods from the start state of its codes; the
+widths are every whole pulse in us, and "clean" asks for one pulse in each of the last four
+periods with EQ low. Results at tt:
+
+| OT | GT | dC (pF) | widths (us) | result |
+|---|---|---|---|---|
+| 0 | 0 | 0 | 1.76, 13.80, 7.22, 4.14, none, 13.80 | limit cycle of period 4, not clean |
+| 0 | 0 | 0.29 | 16.50, 19.10, 19.96, 20.25, 20.35, 20.39 | not settled (262 ns over two periods) |
+| 0 | 15 | 0 | none, 11.62, 5.34, 1.94, 11.62, 5.29 | limit cycle of period 3, not clean |
+| 0 | 15 | 0.29 | 12.27, 15.42, 16.18, 16.36, 16.40, 16.42 | not settled (about 35 ns) |
+| 31 | 0 | 0 | 10.72, 9.89, 9.46, 9.27, 9.16, 9.08 | not settled (about 95 ns) |
+| 31 | 0 | 0.29 | 23.72, then 25.00 every period | clipped at T/2 (over-range), EQ fires |
+| 31 | 15 | 0 | 9.80, 9.34, 9.11, 9.02, 9.00, 8.98 | not settled (about 25 ns) |
+| 31 | 15 | 0.29 | 21.40, 23.92, 24.51, 24.66, 24.72, 24.71 | not settled (about 25 ns), 0.29 us from the clip |
+
+The range was not run at slow and fast. The narrowest case alone (`narrow`: OT = 0, GT = 8,
+dC = 0, eight periods) gives narrow.clean = 0 at every corner. At tt it cycles through 12.73,
+6.25 and 3.26 us and a missing pulse, at slow through 8.88, 4.69 and 1.75 us, and at fast through
+10.53, 5.23 and 2.40 us.
+
+The lag at the CK fall (`make vlag`, OT = 31, GT = 8, dC = 0, tt, ten periods, settled width
+8.996 us moving 1.6 ns over two periods) is read at the last CK fall. vd rises for about 1.5 us
+into phase B, and the phase-B line lies v_lag = 34.7 mV above vd at the CK fall (8.7 mV of
+excess 0.5 us after it). The slopes are sA = 6.3 mV/us and sB = 11.1 mV/us. With
+tau_min = 0.5 us, td = 0.15 us and h = 2.5 mV, the clean-pulse inequality asks
+sB (tau_min - 2 td) = 2.2 mV to cover h + sA td + v_lag = 38 mV, so no clean narrow pulse can be
+expected until v_lag is near 1 mV. It was not run at slow and fast.
 
 ## Self-test mux and sequencer (`make stmux`, `make seqcosim`)
 
