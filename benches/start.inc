@@ -31,11 +31,12 @@
 * first period. The inputs and the common-mode loop start from a DC operating point that carries
 * no sensor current, so the first phase A ends about 14 mV high at dC = 0 and 26 mV low at full
 * scale. The two terms are fitted to the first pulses of the nl run at tt, ten periods, and must
-* be fitted again when the current amplifier changes.
+* be fitted again when the current amplifier changes. vd must start below VL: above VH, Q starts
+* high, flop H flags a clipped pulse at the first CK rise, and EQ empties CI.
 .param ic_first_0  = -14m
 .param ic_first_fs = 40m
-.param ic_vd = {ic_vl - 0.5 * (ic_di - ic_im - dcx * 0.6 / 25u) * max(25u - ic_tau, 0) / ic_ci
-+ + ic_first_0 + ic_first_fs * dcx / 0.29p}
+.param ic_vd = {min(ic_vl - 0.5 * (ic_di - ic_im - dcx * 0.6 / 25u) * max(25u - ic_tau, 0) / ic_ci
++ + ic_first_0 + ic_first_fs * dcx / 0.29p, ic_vl - 1m)}
 
 .ic v(xdut.xramp.vh)={ic_vh} v(xdut.xramp.vh1)={ic_vh} v(xdut.xramp.vr)={ic_vr}
 .ic v(xdut.outp)={ic_cm + ic_vd / 2} v(xdut.outn)={ic_cm - ic_vd / 2}

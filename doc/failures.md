@@ -172,7 +172,10 @@ dI and Iped through the mirrors), run on 2026-12-23 by `signoff sim` at the corn
   state carries a correction linear in dC fitted to that run (benches/start.inc). Before the
   fit, dC = 0 still moved 22 ns over the last two periods of ten, with a slow tail of about
   -20 ns a period whose cause is not isolated (in a three-period run at OT = 31 the servo's hold
-  node drifted +0.3 mV a period). RESULT_AFTER_FIT
+  node drifted +0.3 mV a period). With the fit and ten periods the nl run at tt settles at every point (at most 6.1 ns over two
+  periods), but the tail is still there (dC = 0: 5.02 us falling to 4.95 us over ten periods).
+  The fit cannot raise vd above VL at full scale: a start above VH sets Q, flop H flags a clipped
+  pulse at the first CK rise and EQ empties CI, so the start is held 1 mV below VL. Open.
 - **The narrowest width is not one clean pulse a period on the first-cut current amplifier.**
   At OT = 0, dC = 0 the loop cycles with period 3 or 4 at tt, slow and fast (at slow 8.88, 4.69,
   1.75 us, no pulse, EQ). Cause: vd keeps rising for about 1.5 us after the CK fall, because dI
@@ -189,3 +192,11 @@ dI and Iped through the mirrors), run on 2026-12-23 by `signoff sim` at the corn
   is set and no EQ follows the restart. After a 200 us stop the widths are 20.59, 19.19, 17.87
   and 15.92 us against 13.73 us (tt). Open: a CK-low timeout that sets a flag is the likely fix
   (not built).
+- **The width jumps at slow.** In the nl run at slow (ten periods) the width at FS/4 settled
+  to 8.81 us and then jumped to 11.22 us in the ninth period; 3FS/4 and FS jumped by 7 and 6 us
+  in their second and third periods. Cause not isolated when this was written; the first cut's
+  nl run at slow had no such jump, so the new comparator or glue is suspected. Open.
+- **The 10 ns rule meets the time step.** With "tran 20n" the widths step in quanta of 10 to
+  20 ns (tt and fast), about the size of the rule. At fast the servo's dither adds to it, so the
+  rule failed at three of five nl points after ten periods. A largest step of a few ns would
+  resolve the widths at a cost in run time that has not been measured. Open.

@@ -147,6 +147,39 @@ tau_min = 0.5 us, td = 0.15 us and h = 2.5 mV, the clean-pulse inequality asks
 sB (tau_min - 2 td) = 2.2 mV to cover h + sA td + v_lag = 38 mV, so no clean narrow pulse can be
 expected until v_lag is near 1 mV. It was not run at slow and fast.
 
+## Settled figures (nl bench, ten periods)
+
+The nl bench with the start state of benches/start.inc and settle_periods = 10, on the
+first-cut current amplifier with the comparator and glue of 2026-12-23, run on 2026-12-23. The
+table gives every whole pulse in us at each dC point, and the period from which the 10 ns rule
+holds to the end of the run.
+
+| corner | dC | widths (us) | steady from |
+|---|---|---|---|
+| tt | 0 | 5.020, 5.011, 5.011, 5.011, 4.981, 4.992, 4.961, 4.952, 4.951, 4.951 | 10 |
+| tt | FS/4 | 9.100, 9.261, 9.332, 9.311, 9.331, 9.341, 9.352, 9.332, 9.331, 9.341 | 10 |
+| tt | FS/2 | 13.407, 13.636, 13.707, 13.701, 13.717, 13.728, 13.731, 13.727, 13.731, 13.739 | 8 |
+| tt | 3FS/4 | 17.816, 18.027, 18.076, 18.118, 18.106, 18.116, 18.122, 18.131, 18.130, 18.120 | 10 |
+| tt | FS | 18.665, 21.416, 22.189, 22.431, 22.486, 22.500, 22.519, 22.511, 22.515, 22.525 | 9 |
+| slow | 0 | 5.078, 4.957, 4.938, 4.898, 4.894, 4.858, 4.858, 4.858, 4.858, 4.858 | 9 |
+| slow | FS/4 | 9.478, 9.058, 11.198, 9.839, 9.258, 8.978, 8.859, 8.815, 11.219, 10.337 | never |
+| slow | FS/2 | 14.456, 13.338, 12.958, 12.798, 12.738, 12.718, 12.698, 12.700, 12.697, 12.691 | 9 |
+| slow | 3FS/4 | 20.370, 13.338, 15.458, 16.237, 16.517, 16.596, 16.634, 16.635, 16.658, 16.637 | never |
+| slow | FS | 22.038, 21.016, 14.737, 18.805, 20.076, 20.475, 20.596, 20.618, 20.638, 20.650 | never |
+| fast | 0 | 5.029, 5.148, 5.088, 5.109, 5.088, 5.069, 5.109, 5.128, 5.069, 5.088 | never |
+| fast | FS/4 | 9.149, 9.728, 9.868, 9.988, 9.989, 9.989, 9.989, 9.989, 10.008, 10.029 | never |
+| fast | FS/2 | 13.563, 14.488, 14.767, 14.868, 14.903, 14.922, 14.928, 14.949, 14.928, 14.922 | never |
+| fast | 3FS/4 | 18.043, 19.303, 19.687, 19.783, 19.824, 19.849, 19.844, 19.843, 19.863, 19.863 | never |
+| fast | FS | 19.943, 23.527, 24.482, 24.723, 24.802, 24.822, 24.823, 24.823, 24.822, 24.842 | 9 |
+
+At tt every point is steady, and the rows print pedestal 4.951 us, span 17.569 us and
+nonlinearity 0.042 % FS (schematic). The first-cut run of the same bench had the pedestal still
+falling 60 ns a period. At slow three points never
+settle, because the width jumps by 2 to 7 us within one period after it had settled (FS/4 from
+8.81 to 11.22 us at the ninth period). At fast the widths move in steps of about 20 ns, the
+largest time step of the run (tran 20n), on top of the servo's dither, so the pair means of
+three points differ by 20 to 40 ns and the rule fails there. Neither corner gives row figures.
+
 ## Self-test mux and sequencer (`make stmux`, `make seqcosim`)
 
 stmux at tt: the drive changes at the CK rise after TEST rises (120 us for TEST at 110 us); lag of
