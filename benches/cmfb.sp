@@ -1,11 +1,17 @@
-capwidth cmfb: common-mode loop gain and phase margin of ca + cmfb + CI, vd parked at +-400 mV
-* ca and cmfb as cells, CI (two antiparallel 0.75 pF MIM halves, as in ca_core) and the
+capwidth cmfb: common-mode loop gain and phase margin of ca + cmfb + CI, vd parked at +-500 mV
+* ---------------------------------------------------------------------------------------------
+* cmfb.sp  common-mode loop at both ends of the vd swing
+* ---------------------------------------------------------------------------------------------
+* ca and cmfb as cells, CI (two antiparallel 0.375 pF MIM halves, as in ca_core) and the
 * comparator's gate load (20 fF a side) on OUTP/OUTN. The VCMFB wire is opened by a series
 * voltage probe (Middlebrook voltage injection: ca's side is gates, cmfb's side a diode, so
 * the injection is accurate), DC closed. vd is parked by a slow bench servo that injects a
 * differential current only (its RC holds still at the loop's frequencies), at each end of the
-* swing, +-200 mV a side. Static phase: CK = 1, SIM = 1, the steered sinks 25 / 10 / 4 nA, the
+* swing, +-250 mV a side. Static phase: CK = 1, SIM = 1, the steered sinks 25 / 10 / 4 nA, the
 * sensor CX = 0.48 pF, CR = 0.19 pF with 1 pF pins at rest. pm_deg is the lower of the two ends.
+* Linearity: cm_shift_mv is the larger move of the output common mode from vd = 0 to either end.
+* gm_cm_us is the smallest common-mode transconductance of the three points, from the move of
+* the common mode under 1 nA more into each output.
 .param vdd=1.8
 .options num_threads=1
 VDD vdd 0 {vdd}
@@ -29,24 +35,50 @@ XCA vdd 0 ck ckb sim simb eq eqb inx inr idi im iped ibca vcm_ca outp outn ca
 XCM vdd 0 outp outn ibcm vcm_fb cmfb
 * loop-gain probe in the VCMFB wire: x = cmfb side, y = ca side
 VPRB vcm_ca vcm_fb DC 0 AC 1
-XCI1 outp outn sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
-XCI2 outn outp sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
+XCI1 outp outn sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7
+XCI2 outn outp sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7
 CLP outp 0 20f
 CLN outn 0 20f
 * vd parking servo (bench only): differential current from a 1 s RC-filtered error
-VTG vtg 0 0.4
+VTG vtg 0 0.5
 EPK perr 0 vol='1e-6*(v(vtg)-(v(outp)-v(outn)))'
 RPK perr pflt 1e6
 CPK pflt 0 1
 GPK 0 outp cur='10*v(pflt)'
 GPN outn 0 cur='10*v(pflt)'
+ICMP 0 outp 0
+ICMN 0 outn 0
 
 .control
 set num_threads=1
+
+* vd = 0
+alter VTG dc=0
+op
+let vcm0 = (v(outp)+v(outn))/2
+set vcm0s = "$&vcm0"
+alter ICMP dc=1n
+alter ICMN dc=1n
+op
+let gm0 = 2n/((v(outp)+v(outn))/2 - $vcm0s)
+set gm0s = "$&gm0"
+alter ICMP dc=0
+alter ICMN dc=0
+
+* vd = +0.5 V
+alter VTG dc=0.5
 op
 let vdp = v(outp)-v(outn)
 let vcm1 = (v(outp)+v(outn))/2
-print vdp vcm1
+set vcm1s = "$&vcm1"
+alter ICMP dc=1n
+alter ICMN dc=1n
+op
+let gm1 = 2n/((v(outp)+v(outn))/2 - $vcm1s)
+set gm1s = "$&gm1"
+alter ICMP dc=0
+alter ICMN dc=0
+op
 ac dec 20 10 1g
 let tl = -v(vcm_fb)/v(vcm_ca)
 let tmag = db(tl)
@@ -56,11 +88,21 @@ meas ac ph1 find tph when tmag=0
 meas ac gdc1 find tmag at=10
 let pm_p = 180+ph1
 set pmps = "$&pm_p"
-alter VTG dc=-0.4
+
+* vd = -0.5 V
+alter VTG dc=-0.5
 op
 let vdn = v(outp)-v(outn)
 let vcm2 = (v(outp)+v(outn))/2
-print vdn vcm2
+set vcm2s = "$&vcm2"
+alter ICMP dc=1n
+alter ICMN dc=1n
+op
+let gm2 = 2n/((v(outp)+v(outn))/2 - $vcm2s)
+set gm2s = "$&gm2"
+alter ICMP dc=0
+alter ICMN dc=0
+op
 ac dec 20 10 1g
 let tl = -v(vcm_fb)/v(vcm_ca)
 let tmag = db(tl)
@@ -69,11 +111,27 @@ meas ac fu2 when tmag=0
 meas ac ph2 find tph when tmag=0
 meas ac gdc2 find tmag at=10
 let pm_n = 180+ph2
+
+* results
 let pm_p = $pmps
 let pm_deg = pm_p
 if pm_n < pm_p
   let pm_deg = pm_n
 end
-print pm_p pm_n pm_deg
+let vcm_0 = $vcm0s
+let vcm_p = $vcm1s
+let vcm_n = $vcm2s
+let cm_shift_mv = 1000*abs(vcm_p - vcm_0)
+if 1000*abs(vcm_n - vcm_0) > cm_shift_mv
+  let cm_shift_mv = 1000*abs(vcm_n - vcm_0)
+end
+let gm_cm_us = 1e6*$gm0s
+if 1e6*$gm1s < gm_cm_us
+  let gm_cm_us = 1e6*$gm1s
+end
+if 1e6*$gm2s < gm_cm_us
+  let gm_cm_us = 1e6*$gm2s
+end
+print vcm_0 vcm_p vcm_n cm_shift_mv gm_cm_us pm_p pm_n pm_deg
 .endc
 .end

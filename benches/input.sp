@@ -1,62 +1,78 @@
 capwidth input: loop gain and phase margin of the regulated common-gate inputs (ca_in)
-* One ca_in per sensor input, each loop opened at its booster-output wire (GO - GI, the wire that
-* closes it in ca) by a Middlebrook double-injection probe (series voltage, shunt current; two AC
-* runs; T = (Tv Ti - 1) / (Tv + Ti + 2)), DC closed. The summing node S reaches the sensor pin
-* through an on MODn switch (kit NMOS, W 0.42 / L 0.15, gate at VDD). INX: CX = 0.48 pF (full
-* scale) and 1 pF pin, at the smallest common-gate current (the sensor's 11.5 nA into S, no
-* sinks: I(cg) = 38.5 nA, lowest gm, slowest source-follower pole). INR: CR = 0.19 pF and 1 pF
-* pin, at the largest (40 nA of sinks on S). Loads: each D into a PMOS mirror diode as in ca
-* (2 x W 2 / L 20); bias lines from a 50 nA NMOS unit and a 12.5 nA PMOS unit as in ca.
-* pm_deg is the lower of the two inputs.
+* ---------------------------------------------------------------------------------------------
+* input.sp  input loop margin with the sensor and 1 pF pins
+* ---------------------------------------------------------------------------------------------
+* One ca_in per sensor pin, each loop opened in its GO-GI wire by a Middlebrook double injection
+* (voltage, then current; T = (Tv Ti - 1) / (Tv + Ti + 2)), DC closed. Bias lines as made in
+* ca. X carries CX = 0.48 pF, the self-test CXT = 0.29 pF and the sensor's largest current into
+* the pin (lowest common-gate current); R carries CR and CRT = 0.19 pF each. Each pin has 1 pF.
+* Each drain sees a mirror diode as through MODn in ca. pm_deg is the lower of the two.
 .param vdd=1.8
 .options num_threads=1
-VDD vdd 0 {vdd}
-VVS vs 0 0.85
-* bias lines as made in ca
-IBN vdd vbn 50n
-XBN1 vbn vbn bn1 0 sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XBN2 bn1 vbn bn2 0 sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XBN3 bn2 vbn 0   0 sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-IBP vbp 0 12.5n
-XBP1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+vdd vdd 0 {vdd}
+vvs vs 0 0.85
+
+* bias lines as in ca
+ibs vdd vbs 100n
+xbs1 vbs vbs bs1 0 sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbs2 bs1 vbs bs2 0 sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbs3 bs2 vbs bs3 0 sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbs4 bs3 vbs bs4 0 sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbs5 bs4 vbs bs5 0 sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbs6 bs5 vbs bs6 0 sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbs7 bs6 vbs bs7 0 sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbs8 bs7 vbs 0   0 sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+ibr vbr 0 100n
+xbr1 vbr vbr br1 vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=17 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xbr2 br1 vbr br2 vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=17 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xbr3 br2 vbr br3 vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=17 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xbr4 br3 vbr br4 vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=17 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xbr5 br4 vbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=17 ad=0.44 as=0.44 pd=3.58 ps=3.58
+ibp vbp 0 12.5n
+xbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- input X ----
-CX vs inx 0.48p
-CPX inx 0 1p
-XSWX inx vdd sx 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-IINX 0 sx 11.5n
-XINX vdd 0 sx dx ax bx vbn vbp ca_in
-VPRX ax bx DC 0 AC 1
-IPRX 0 ax DC 0 AC 0
-XLX1 lx1 dx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLX2 dx  dx lx1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cx vs inx 0.48p
+cxt vs inx 0.29p
+cpx inx 0 1p
+iinx 0 inx 11.5n
+xinx vdd 0 inx dx ax bx vbs vbr vbp ca_in
+vprx ax bx dc 0 ac 1
+iprx 0 ax dc 0 ac 0
+xlxa dx  dx lxa vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=18 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xlxb lxa dx lxb vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=18 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xlxc lxb dx lxc vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=18 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xlxd lxc dx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=18 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * ---- input R ----
-CR vs inr 0.19p
-CPR inr 0 1p
-XSWR inr vdd sr 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-ISNR sr 0 40n
-XINR vdd 0 sr dr ar br vbn vbp ca_in
-VPRR ar br DC 0 AC 1
-IPRR 0 ar DC 0 AC 0
-XLR1 lr1 dr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLR2 dr  dr lr1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cr vs inr 0.19p
+crt vs inr 0.19p
+cpr inr 0 1p
+xinr vdd 0 inr dr ar br vbs vbr vbp ca_in
+vprr ar br dc 0 ac 1
+iprr 0 ar dc 0 ac 0
+xlra dr  dr lra vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=18 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xlrb lra dr lrb vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=18 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xlrc lrb dr lrc vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=18 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xlrd lrc dr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=18 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 .control
 set num_threads=1
 op
-print v(sx) v(sr) v(ax) v(ar) v(dx) v(dr)
-* run 1: voltage injection
-ac dec 20 10 1g
+print v(inx) v(inr) v(ax) v(ar) v(dx) v(dr)
+
+* voltage injection
+ac dec 20 10 100meg
 let tvx = -v(ax)/v(bx)
 let tvr = -v(ar)/v(br)
 set p1 = $curplot
-* run 2: current injection
-alter VPRX acmag=0
-alter VPRR acmag=0
-alter IPRX acmag=1
-alter IPRR acmag=1
-ac dec 20 10 1g
+
+* current injection
+alter vprx acmag=0
+alter vprr acmag=0
+alter iprx acmag=1
+alter iprr acmag=1
+ac dec 20 10 100meg
 let tix = 1/i(vprx) - 1
 let tir = 1/i(vprr) - 1
 let tvx2 = {$p1}.tvx

@@ -1,0 +1,56 @@
+capwidth core: offset of ca_core alone at CX = CR, from charge balance on CI
+* ---------------------------------------------------------------------------------------------
+* core.sp  ca_core offset with the bench's own drive
+* ---------------------------------------------------------------------------------------------
+* The loop is opened: SIM is a bench waveform, as if OUT were high for 5 us after each CK fall
+* (periods 1 and 2) and 7 us (period 3), and CI is shorted by a 0 V source that reads its
+* current. With I0 and I1 the mean CI currents of periods 2 and 3, the loop would balance at
+* tau = 5 us - I0 (2 us) / (I1 - I0). Iped = 0.4 IM, so an ideal core gives exactly 5 us.
+.param vdd=1.8
+.param per=50u iim=9.9n iped={0.4*iim} idi=25n
+.options num_threads=1
+.include ../spice/ca_core.spice
+
+vdd vdd 0 {vdd}
+ibca vdd ibca 100n
+ibcm vdd ibcm 100n
+
+* clocks, 1 kOhm and 5 ns edges
+vck ckd 0 pulse(0 {vdd} 0 5n 5n {per/2-5n} {per})
+rck ckd ck 1k
+vckb ckbd 0 pulse({vdd} 0 0 5n 5n {per/2-5n} {per})
+rckb ckbd ckb 1k
+vsim simd 0 pwl(0 {vdd} 30u {vdd} 30.005u 0 50u 0 50.005u {vdd} 80u {vdd} 80.005u 0
++ 100u 0 100.005u {vdd} 132u {vdd} 132.005u 0 150u 0 150.005u {vdd})
+rsim simd sim 1k
+vsimb simbd 0 pwl(0 0 30u 0 30.005u {vdd} 50u {vdd} 50.005u 0 80u 0 80.005u {vdd}
++ 100u {vdd} 100.005u 0 132u 0 132.005u {vdd} 150u {vdd} 150.005u 0)
+rsimb simbd simb 1k
+
+* sensor drive: 0.6 V triangle, rising while CK = 1, through 2 kOhm
+vtri trid 0 pwl(0 0.61 25u 1.21 50u 0.61 75u 1.21 100u 0.61 125u 1.21 150u 0.61)
+rtri trid vs 2k
+cvs vs 0 1p
+csx vs inx 0.19p
+csr vs inr 0.19p
+cpx inx 0 1p
+cpr inr 0 1p
+
+* steered currents, each with a drain's capacitance
+iidi idi 0 {idi}
+cidi idi 0 20f
+iim im 0 {iim}
+cim im 0 20f
+iiped iped 0 {iped}
+ciped iped 0 20f
+
+xcore vdd 0 ck ckb sim simb 0 vdd inx inr idi im iped ibca ibcm outp outn ca_core
+vci outp outn 0
+.save i(vci) v(outp) v(outn)
+
+.tran 20n 150u
+.meas tran i0 avg i(vci) from=50u to=100u
+.meas tran i1 avg i(vci) from=100u to=150u
+.meas tran tau_us param='5 - i0 * 2 / (i1 - i0)'
+.meas tran offset_pct_fs param='(tau_us - 5) / 17.5 * 100'
+.end
