@@ -3,9 +3,10 @@ capwidth cmfb: common-mode loop gain and phase margin of ca + cmfb + CI, vd park
 * cmfb.sp  common-mode loop at both ends of the vd swing
 * ---------------------------------------------------------------------------------------------
 * ca and cmfb as cells, CI (two antiparallel 0.375 pF MIM halves, as in ca_core) and the
-* comparator's gate load (20 fF a side) on OUTP/OUTN. The VCMFB wire is opened by a series
-* voltage probe (Middlebrook voltage injection: ca's side is gates, cmfb's side a diode, so
-* the injection is accurate), DC closed. vd is parked by a slow bench servo that injects a
+* comparator's gate load (20 fF a side) on OUTP/OUTN. The VCMFB wire is opened by a Middlebrook
+* double injection (voltage, then current; T = (Tv Ti - 1) / (Tv + Ti + 2)), DC closed. Voltage
+* injection alone is not enough here: cmfb's feedforward capacitors make its side of the wire
+* capacitive too. vd is parked by a slow bench servo that injects a
 * differential current only (its RC holds still at the loop's frequencies), at each end of the
 * swing, +-250 mV a side. Static phase: CK = 1, SIM = 1, the steered sinks 25 / 10 / 4 nA, the
 * sensor CX = 0.48 pF, CR = 0.19 pF with 1 pF pins at rest. pm_deg is the lower of the two ends.
@@ -34,7 +35,8 @@ IPD iped 0 4n
 XCA vdd 0 ck ckb sim simb eq eqb inx inr idi im iped ibca vcm_ca outp outn ca
 XCM vdd 0 outp outn ibcm vcm_fb cmfb
 * loop-gain probe in the VCMFB wire: x = cmfb side, y = ca side
-VPRB vcm_ca vcm_fb DC 0 AC 1
+VPRB vcm_fb vcm_ca DC 0 AC 1
+IPRB 0 vcm_fb DC 0 AC 0
 XCI1 outp outn sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7
 XCI2 outn outp sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7
 CLP outp 0 20f
@@ -79,8 +81,17 @@ set gm1s = "$&gm1"
 alter ICMP dc=0
 alter ICMN dc=0
 op
+alter VPRB acmag=1
+alter IPRB acmag=0
 ac dec 20 10 1g
-let tl = -v(vcm_fb)/v(vcm_ca)
+let tv = -v(vcm_fb)/v(vcm_ca)
+set pv = $curplot
+alter VPRB acmag=0
+alter IPRB acmag=1
+ac dec 20 10 1g
+let ti = 1/i(vprb) - 1
+let tv2 = {$pv}.tv
+let tl = (tv2*ti - 1)/(tv2 + ti + 2)
 let tmag = db(tl)
 let tph = 180*cph(tl)/pi
 meas ac fu1 when tmag=0
@@ -103,8 +114,17 @@ set gm2s = "$&gm2"
 alter ICMP dc=0
 alter ICMN dc=0
 op
+alter VPRB acmag=1
+alter IPRB acmag=0
 ac dec 20 10 1g
-let tl = -v(vcm_fb)/v(vcm_ca)
+let tv = -v(vcm_fb)/v(vcm_ca)
+set pv = $curplot
+alter VPRB acmag=0
+alter IPRB acmag=1
+ac dec 20 10 1g
+let ti = 1/i(vprb) - 1
+let tv2 = {$pv}.tv
+let tl = (tv2*ti - 1)/(tv2 + ti + 2)
 let tmag = db(tl)
 let tph = 180*cph(tl)/pi
 meas ac fu2 when tmag=0

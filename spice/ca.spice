@@ -14,7 +14,8 @@
 *   MS   XMS1 XMS2 output sinks on VCMFB, three segments a..c each; they swap outputs at CK
 *   IS   XINX.XIS1..8 and XINR.XIS1..8, input bias sinks (commutated by MODn)
 *   IR   XINX.XIR1..5 and XINR.XIR1..5, return sources (commutated by MODn)
-*   MC   XMCDP XMCOP XMCDN XMCON PMOS cascodes, and XNCOP XNCON NMOS cascodes
+*   MC   XMCDP XMCDN and XMCOP XMCON PMOS cascodes, XNCOP XNCON NMOS cascodes (not swapped:
+*        their mismatch moves the sinks' drains, doc/ca-offset.md)
 
 .subckt ca VDD VSS CK CKB SIM SIMB EQ EQB INX INR IDI IM IPED IB_CA VCMFB OUTP OUTN
 
@@ -47,15 +48,17 @@ XPC1 VPC VPC pc1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.15 as=0.15 pd=1
 XPC2 pc1 VPC pc2 VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XPC3 pc2 VPC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
-* VNC, NMOS cascode gate: about 0.25 V across the sinks
-XNCs VNC VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* VNC, NMOS cascode gate: about 0.3 V across the sinks
+XNCs VNC VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNC1 VNC VNC nc1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XNC2 nc1 VNC VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XNC2 nc1 VNC nc2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XNC3 nc2 VNC nc3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XNC4 nc3 VNC VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
-* VBR and VBS, the inputs' return and sink lines: 100 nA each
-* The sinks carry 1.6 and the returns 1.2 times this (1.75 and 1.2 as simulated, narrow
-* width), so Is is about 0.5 times it, with both sides
-* made from one current.
+* VBR and VBS, the inputs' return and sink lines, 100 nA each
+* The sinks carry about 1.75 times this (W 1.6 against W 1, with the narrow-width shift) and
+* the returns 1.2 times, so Is is about 55 nA. Both come from one current, so Is holds its
+* ratio over the corners.
 XBRN1a VBR   IB_CA brn1_1 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XBRN1b brn1_1 IB_CA brn1_2 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XBRN1c brn1_2 IB_CA VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -99,7 +102,7 @@ XMRP dr CKB DP VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 * =============================================================================================
 
 * IM steps at OUT's fall, mid-period. Entering after the common-gate devices, none of its charge
-* is held by an input loop at the next CK edge. The cascode holds the IM port at 0.44 to 0.58 V.
+* is held by an input loop at the next CK edge. The cascode holds the IM port at 0.40 to 0.56 V.
 XIMP imc  SIM  DP   VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XIMN imc  SIMB DN   VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XIMC imc  VBIM IM   VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -141,10 +144,10 @@ XWP3O mp3 CK  osn VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 
 XWP4D mp4 CK  dsn VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * cascodes
-XMCDP DP   VPC dsp VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMCOP OUTN VPC osp VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMCDN DN   VPC dsn VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMCON OUTP VPC osn VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCDP DP   VPC dsp VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCOP OUTN VPC osp VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCDN DN   VPC dsn VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCON OUTP VPC osn VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * =============================================================================================
 * dI and Iped on the output side
@@ -164,7 +167,7 @@ XDS1 dump VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.
 XDS2 dump VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDS3 dump VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDS4 dump VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDC  VSS  VPC dump VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDC  VSS  VPC dump VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * =============================================================================================
 * Output sinks, swapped at CK
@@ -182,8 +185,8 @@ XWS2N ms2 CK  yn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 XWS1N ms1 CKB yn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XWS2P ms2 CKB yp VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-XNCOP OUTP VNC yp VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNCON OUTN VNC yn VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNCOP OUTP VNC yp VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNCON OUTN VNC yn VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * =============================================================================================
 * Equalising switch

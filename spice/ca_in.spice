@@ -4,11 +4,11 @@
 * S is the sensor pin, D the common-gate drain (to MODn). GO is the booster output and GI the
 * common-gate gate: ca joins them, and benches/input.sp opens that wire with its probe.
 * The sink at S and the return source at D both sit before MODn, so their difference (Is,
-* about 50 nA) is all that reaches the mirrors, and their mismatch is commutated.
+* about 55 nA) is all that reaches the mirrors, and their mismatch is commutated.
 
 .subckt ca_in VDD VSS S D GO GI VBS VBR VBP
 
-* bias sink, 160 nA at Vov about 0.42 V
+* bias sink, 175 nA at Vov about 0.42 V
 * White noise is 4kT (2/3) gm, so the overdrive is set as high as the headroom under S allows.
 XIS1 S   VBS is1 VSS sky130_fd_pr__nfet_01v8 w=1.6 l=20 ad=0.46 as=0.46 pd=3.78 ps=3.78
 XIS2 is1 VBS is2 VSS sky130_fd_pr__nfet_01v8 w=1.6 l=20 ad=0.46 as=0.46 pd=3.78 ps=3.78
@@ -31,10 +31,12 @@ XIR5 ir4 VBR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.8 l=17 ad=0.52 as=0.52 pd=4
 XCG  D   GI  S   VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * booster
-* A narrow input device puts S about 0.1 V above Vth, which the sink needs at the fast corner.
+* Its Vgs sets S: 0.52 V at tt, 0.59 V at slow (0.1 V under the drains) and 0.45 V at fast,
+* where the sink is at the edge of saturation.
 XBI  GO  S   VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XBL  GO  VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* dominant pole at GO
+* dominant pole at GO, 0.51 pF: the loop crosses near 65 kHz, below the pin's pole
+* gm_cg / C_S (about 150 kHz with 5 pF on the pin)
 XCC  GO  VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 .ends ca_in

@@ -14,11 +14,12 @@
 * Bias and reference
 * =============================================================================================
 
-* tails 300 nA, Vdsat about 0.1 V
-XT0 IB_CMFB IB_CMFB VSS VSS sky130_fd_pr__nfet_01v8 w=4  l=4 ad=1.16 as=1.16 pd=8.58  ps=8.58
-XTA ta      IB_CMFB VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XTB tb      IB_CMFB VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XTR rp      IB_CMFB VSS VSS sky130_fd_pr__nfet_01v8 w=4  l=4 ad=1.16 as=1.16 pd=8.58  ps=8.58
+* tails 400 nA, long for output resistance: a tail that follows its pair's common mode
+* adds an even-order term that moves the sensed common mode at the ends of the swing
+XT0 IB_CMFB IB_CMFB VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XTA ta      IB_CMFB VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=12 ad=13.92 as=13.92 pd=96.58 ps=96.58
+XTB tb      IB_CMFB VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=12 ad=13.92 as=13.92 pd=96.58 ps=96.58
+XTR rp      IB_CMFB VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * VREF, about 0.75 V at tt
 XRP rp   rp   VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -30,14 +31,14 @@ XRD2 rd1  VREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 
 * Sensing pairs and fold
 * =============================================================================================
 
-* Vov about 0.28 V at 150 nA: full switching near +-0.4 V a side
-XA1 cmi  OUTP ta VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=20 ad=0.22 as=0.22 pd=2.08 ps=2.08
-XA2 VDD  VREF ta VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=20 ad=0.22 as=0.22 pd=2.08 ps=2.08
-XB1 cmi  OUTN tb VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=20 ad=0.22 as=0.22 pd=2.08 ps=2.08
-XB2 VDD  VREF tb VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=20 ad=0.22 as=0.22 pd=2.08 ps=2.08
+* Vov about 0.37 V at 200 nA: full switching near +-0.5 V a side
+XA1 cmi  OUTP ta VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XA2 VDD  VREF ta VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XB1 cmi  OUTN tb VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XB2 VDD  VREF tb VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
-* 250 nA fixed, 50 nA in the diode at balance
-XCF cmi   rp  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.5 l=4 ad=0.73 as=0.73 pd=5.58 ps=5.58
+* 350 nA fixed, 50 nA in the diode at balance
+XCF cmi   rp  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=4 ad=1.02 as=1.02 pd=7.58 ps=7.58
 XCD cmi   cmi VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1   l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCM VCMFB cmi VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1   l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

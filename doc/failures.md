@@ -140,3 +140,37 @@ simulations (signoff sim) unless a line says otherwise.
   own rate, (dI - IM - Isig) / (dI + IM - Isig), about 0.37 a period; after a stopped CK the first
   pulses clip and the decay starts later. Open, first attempt; a likely fix is to equalise to
   the settled CK-rise level of vd rather than to vd = 0 (not tried).
+
+## ca revision 2
+
+Figures from schematic runs of 2026-12-23 (signoff sim), on the revision that moves MODn to the
+common-gate drains.
+
+- **Common-gate device out of headroom at slow.** Cause: mirror units at 0.3 V overdrive put the
+  mirror diodes (and so the common-gate drains) at 0.58 V at ss -40 C and 1.62 V, level with the
+  summing nodes; the input loops railed. Fix: mirror units of 216 um2 at about 0.2 V overdrive
+  (drains at 0.69 V against 0.59 V at the pins), and a wider booster input to keep the pins low.
+- **Output common mode at 1.26 V at slow, PMOS output cascodes in triode.** Cause: each output
+  sink was one unit of the CMFB's two-unit diode, so the CMFB ran out of range once the mirrors
+  carried their standing current. Fix: sink units the size of the whole diode (W 2).
+- **Cascode mismatch reached CI unswapped.** The NMOS cascodes (W 1 / L 2) held the sinks' drains
+  at 0.16 V, and each swap recharged a sink's drain between two levels that the cascodes' mismatch
+  set apart: a share of 0.76 % FS (sensitivity 0.22 % FS per mV) and a core bench sigma of 1.36 %
+  FS (40 seeds, slow). Fix: W 4 / L 4 cascodes on both rails and VNC raised to put the sinks at
+  0.29 V: sensitivity 0.031 % FS per mV, sigma 0.69 % FS.
+- **CMFB short of gain and range.** The first cut's CMFB gave 0.5 uS common-mode transconductance
+  and moved the common mode by 165 mV at vd = +-0.5 V (tt). Tails of 300 nA with a fixed source
+  at the fold raised it to 1.1 to 1.8 uS but left 49 deg of margin at tt (the sink gate line's
+  pole). Fix: MIM feedforward from each output onto VCMFB, 80 to 99 deg. Still open: the common
+  mode moves 63 to 105 mV at the ends of the swing (+-250 mV a side), because the fixed source
+  and the tails do not match the sinks' demand exactly and the pairs' gain falls at the ends.
+- **Input settling at 5 pF.** With 0.8 pF at the booster output the loop crossed at 43 kHz and
+  needed 12.6 us to settle within 1 % at tt with 5 pF on the pin. Fix: 0.51 pF, 9.0 us at tt and
+  8.5 us at slow, margin 65 and 67 deg.
+- **Input settling at fast, open.** At ff 85 C the common-gate drains sit about 0.5 V under VDD,
+  where the return source (Vov 0.45 V) is near triode, so its output conductance takes part of
+  each step for several microseconds: 11.7 us at 0 pF and 14.8 us at 5 pF against 10 us (own
+  bench pins_in). Tried: return W 1.2, Vov about 0.55 V (12.4 and 14.9 us); W 1.8, Vov about
+  0.45 V (11.7 and 14.8 us, kept); W 3.6, Vov about 0.3 V (4.1 and 13.0 us, but the return
+  source's noise rises by half and the inputs' budget of 3e-26 A2/Hz is spent). At 5 pF the loop
+  itself also rings at fast (61.7 deg). Open, third attempt.
