@@ -2,14 +2,15 @@ capwidth cmfb: common-mode loop gain and phase margin of ca + cmfb + CI, vd park
 * ---------------------------------------------------------------------------------------------
 * cmfb.sp  common-mode loop at both ends of the vd swing
 * ---------------------------------------------------------------------------------------------
-* ca and cmfb as cells, CI (two antiparallel 0.375 pF MIM halves, as in ca_core) and the
+* ca and cmfb as cells, CI (two antiparallel 50 fF MIM halves, as in ca_core) and the
 * comparator's gate load (20 fF a side) on OUTP/OUTN. The VCMFB wire is opened by a Middlebrook
 * double injection (voltage, then current; T = (Tv Ti - 1) / (Tv + Ti + 2)), DC closed. Voltage
 * injection alone is not enough here: cmfb's feedforward capacitors make its side of the wire
 * capacitive too. vd is parked by a slow bench servo that injects a
 * differential current only (its RC holds still at the loop's frequencies), at each end of the
 * swing, +-250 mV a side. Static phase: CK = 1, SIM = 1, the steered sinks 25 / 10 / 4 nA, the
-* sensor CX = 0.48 pF, CR = 0.19 pF with 1 pF pins at rest. pm_deg is the lower of the two ends.
+* sensor CX = 0.48 pF, CR = 0.19 pF with 1 pF pins at rest. pm_deg is the lowest of the two
+* ends and vd = 0, where the pairs' gain is highest.
 * Linearity: cm_shift_mv is the larger move of the output common mode from vd = 0 to either end.
 * gm_cm_us is the smallest common-mode transconductance of the three points, from the move of
 * the common mode under 1 nA more into each output.
@@ -37,8 +38,8 @@ XCM vdd 0 outp outn ibcm vcm_fb cmfb
 * loop-gain probe in the VCMFB wire: x = cmfb side, y = ca side
 VPRB vcm_fb vcm_ca DC 0 AC 1
 IPRB 0 vcm_fb DC 0 AC 0
-XCI1 outp outn sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7
-XCI2 outn outp sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7
+XCI1 outp outn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCI2 outn outp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 CLP outp 0 20f
 CLN outn 0 20f
 * vd parking servo (bench only): differential current from a 1 s RC-filtered error
@@ -66,6 +67,31 @@ let gm0 = 2n/((v(outp)+v(outn))/2 - $vcm0s)
 set gm0s = "$&gm0"
 alter ICMP dc=0
 alter ICMN dc=0
+
+op
+alter VPRB acmag=1
+alter IPRB acmag=0
+ac dec 20 10 1g
+let tv = -v(vcm_fb)/v(vcm_ca)
+set pv = $curplot
+alter VPRB acmag=0
+alter IPRB acmag=1
+ac dec 20 10 1g
+let ti = 1/i(vprb) - 1
+let tv2 = {$pv}.tv
+let tl = (tv2*ti - 1)/(tv2 + ti + 2)
+let tmag = db(tl)
+let tph = 180*cph(tl)/pi
+meas ac fu0 when tmag=0
+meas ac ph0 find tph when tmag=0
+let phn = ph0
+if phn > 0
+  let phn = phn - 360
+end
+let pm_z = 180+phn
+set pmzs = "$&pm_z"
+alter VPRB acmag=1
+alter IPRB acmag=0
 
 * vd = +0.5 V
 alter VTG dc=0.5
@@ -97,7 +123,12 @@ let tph = 180*cph(tl)/pi
 meas ac fu1 when tmag=0
 meas ac ph1 find tph when tmag=0
 meas ac gdc1 find tmag at=10
-let pm_p = 180+ph1
+* the continuous phase can start a turn off: fold it into (-360, 0]
+let phn = ph1
+if phn > 0
+  let phn = phn - 360
+end
+let pm_p = 180+phn
 set pmps = "$&pm_p"
 
 * vd = -0.5 V
@@ -130,13 +161,21 @@ let tph = 180*cph(tl)/pi
 meas ac fu2 when tmag=0
 meas ac ph2 find tph when tmag=0
 meas ac gdc2 find tmag at=10
-let pm_n = 180+ph2
+let phn = ph2
+if phn > 0
+  let phn = phn - 360
+end
+let pm_n = 180+phn
 
 * results
 let pm_p = $pmps
+let pm_0 = $pmzs
 let pm_deg = pm_p
-if pm_n < pm_p
+if pm_n < pm_deg
   let pm_deg = pm_n
+end
+if pm_0 < pm_deg
+  let pm_deg = pm_0
 end
 let vcm_0 = $vcm0s
 let vcm_p = $vcm1s
@@ -152,6 +191,6 @@ end
 if 1e6*$gm2s < gm_cm_us
   let gm_cm_us = 1e6*$gm2s
 end
-print vcm_0 vcm_p vcm_n cm_shift_mv gm_cm_us pm_p pm_n pm_deg
+print vcm_0 vcm_p vcm_n cm_shift_mv gm_cm_us pm_0 pm_p pm_n pm_deg
 .endc
 .end

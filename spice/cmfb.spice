@@ -1,12 +1,12 @@
 * ---------------------------------------------------------------------------------------------
 * cmfb.spice  common-mode feedback of ca, gate sensing
 * ---------------------------------------------------------------------------------------------
-* Two NMOS pairs, OUTP against VREF and OUTN against VREF, join their sensing drains at cmi.
-* The pair transfer is odd, so vd alone adds nothing to the sensed common mode. A fixed PMOS
-* source carries most of the standing current at cmi, so the VCMFB diode sees the pairs' whole
-* signal at about 50 nA, the sinks' own current. A common-mode rise raises VCMFB.
-* XFFP and XFFN couple the outputs straight onto VCMFB. Their zero cancels the pole of the sink
-* gate line (about 2 pF), which limited the margin once the pairs' gm was raised.
+* Two NMOS pairs, OUTP against VREF and OUTN against VREF, join their sensing drains at cmi,
+* which is folded into the VCMFB diode. The pair transfer is odd, so vd alone adds nothing to
+* the sensed common mode. A common-mode rise raises VCMFB.
+* The sink gate line of ca (about 2 pF) is the loop's second pole, so the outputs carry 1.8 pF
+* each to VSS to put the crossing near 20 to 35 kHz. Across the outputs these act as 0.9 pF,
+* most of the integrating capacitance.
 
 .subckt cmfb VDD VSS OUTP OUTN IB_CMFB VCMFB
 
@@ -14,12 +14,11 @@
 * Bias and reference
 * =============================================================================================
 
-* tails 400 nA, long for output resistance: a tail that follows its pair's common mode
-* adds an even-order term that moves the sensed common mode at the ends of the swing
-XT0 IB_CMFB IB_CMFB VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XTA ta      IB_CMFB VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=12 ad=13.92 as=13.92 pd=96.58 ps=96.58
-XTB tb      IB_CMFB VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=12 ad=13.92 as=13.92 pd=96.58 ps=96.58
-XTR rp      IB_CMFB VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* tails 100 nA, Vdsat about 0.1 V
+XT0 IB_CMFB IB_CMFB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTA ta      IB_CMFB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTB tb      IB_CMFB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTR rp      IB_CMFB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * VREF, about 0.75 V at tt
 XRP rp   rp   VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -31,18 +30,17 @@ XRD2 rd1  VREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 
 * Sensing pairs and fold
 * =============================================================================================
 
-* Vov about 0.37 V at 200 nA: full switching near +-0.5 V a side
+* Vov about 0.2 V at 50 nA
 XA1 cmi  OUTP ta VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XA2 VDD  VREF ta VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XB1 cmi  OUTN tb VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XB2 VDD  VREF tb VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
-* 350 nA fixed, 50 nA in the diode at balance
-XCF cmi   rp  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=4 ad=1.02 as=1.02 pd=7.58 ps=7.58
+* fold, 0.7 of cmi into the VCMFB diode
 XCD cmi   cmi VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1   l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCM VCMFB cmi VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1   l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCM VCMFB cmi VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.7 l=4 ad=0.2  as=0.2  pd=1.98 ps=1.98
 
-* VCMFB diode, the size of one output sink of ca
+* VCMFB diode, two units, equal to one output sink of ca
 XV1a VCMFB VCMFB v1a VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XV1b v1a   VCMFB v1b VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XV1c v1b   VCMFB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -54,8 +52,6 @@ XV2c v2b   VCMFB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.5
 * Compensation
 * =============================================================================================
 
-XCCP OUTP VSS   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCCN OUTN VSS   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XFFP OUTP VCMFB sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-XFFN OUTN VCMFB sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XCCP OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCCN OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 .ends cmfb
