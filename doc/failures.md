@@ -152,18 +152,29 @@ common-gate drains.
   (drains at 0.69 V against 0.59 V at the pins), and a wider booster input to keep the pins low.
 - **Output common mode at 1.26 V at slow, PMOS output cascodes in triode.** Cause: each output
   sink was one unit of the CMFB's two-unit diode, so the CMFB ran out of range once the mirrors
-  carried their standing current. Fix: sink units the size of the whole diode (W 2).
+  carried their standing current. Fix: each sink equal to the CMFB's diode (first W 2 against the
+  two-unit diode; now one unit each, see the CMFB entry below).
 - **Cascode mismatch reached CI unswapped.** The NMOS cascodes (W 1 / L 2) held the sinks' drains
   at 0.16 V, and each swap recharged a sink's drain between two levels that the cascodes' mismatch
   set apart: a share of 0.76 % FS (sensitivity 0.22 % FS per mV) and a core bench sigma of 1.36 %
   FS (40 seeds, slow). Fix: W 4 / L 4 cascodes on both rails and VNC raised to put the sinks at
   0.29 V: sensitivity 0.031 % FS per mV, sigma 0.69 % FS.
-- **CMFB short of gain and range.** The first cut's CMFB gave 0.5 uS common-mode transconductance
-  and moved the common mode by 165 mV at vd = +-0.5 V (tt). Tails of 300 nA with a fixed source
-  at the fold raised it to 1.1 to 1.8 uS but left 49 deg of margin at tt (the sink gate line's
-  pole). Fix: MIM feedforward from each output onto VCMFB, 80 to 99 deg. Still open: the common
-  mode moves 63 to 105 mV at the ends of the swing (+-250 mV a side), because the fixed source
-  and the tails do not match the sinks' demand exactly and the pairs' gain falls at the ends.
+- **CMFB margin overstated by its bench.** The cmfb bench opened the VCMFB wire with a voltage
+  probe alone, assuming the sink gates far more resistive than the cmfb diode. With about 2 pF of
+  sink gates and a diode of about 1 MOhm they are comparable near 50 kHz, so the bench read 63 deg
+  where a double injection (voltage, then current) reads 36.5 deg for the first-cut CMFB at the
+  ends of the swing, and 20.8 deg at vd = 0, where the pairs' gain is highest (tt). Fix (bench):
+  double injection, a third point at vd = 0, and the continuous phase folded into (-360, 0].
+- **CMFB unstable at vd = 0, open.** Attempts to raise the common-mode transconductance to 1 uS
+  and the linear range to +-250 mV a side, each by double injection at tt: tails of 300 nA with a
+  fixed source at the fold (1.4 uS, 34 deg at the ends); MIM feedforward from each output onto
+  VCMFB, up to 1.8 pF (62 to 68 deg at the ends over the corners, but -7 deg at vd = 0, and the
+  whole circuit's common mode rang at 90 kHz, one pulse in six 167 ns short at dC = 0); a
+  source follower driving VCMFB (-24 deg at vd = 0, the unit diode behind it still slow). Kept:
+  the first-cut CMFB with 1.8 pF from each output to VSS, 62 to 72 deg at the ends and 50 to 57
+  deg at vd = 0, at 0.5 uS. The capacitors act as 0.9 pF across the outputs, so the split CI is
+  0.1 pF. Still open: 1 uS, the linear range (the common mode moves 152 to 172 mV at
+  vd = +-0.5 V) and 60 deg at vd = 0. Third attempt; a fix needs a faster sink gate line.
 - **Input settling at 5 pF.** With 0.8 pF at the booster output the loop crossed at 43 kHz and
   needed 12.6 us to settle within 1 % at tt with 5 pF on the pin. Fix: 0.51 pF, 9.0 us at tt and
   8.5 us at slow, margin 65 and 67 deg.
@@ -174,3 +185,7 @@ common-gate drains.
   0.45 V (11.7 and 14.8 us, kept); W 3.6, Vov about 0.3 V (4.1 and 13.0 us, but the return
   source's noise rises by half and the inputs' budget of 3e-26 A2/Hz is spent). At 5 pF the loop
   itself also rings at fast (61.7 deg). Open, third attempt.
+- **Phase B slope short of 20 mV/us.** With the CMFB's 1.8 pF per output the capacitance across
+  the outputs is about 1.1 pF with parasitics, and vd falls about 17 mV/us after the CK fall near
+  dC = 0 (whole circuit, tt, read from vd), against 20 mV/us in the clean-pulse budget. The split
+  CI is already at 0.1 pF; the slope now waits on a CMFB that needs less capacitance. Open.
