@@ -1,20 +1,24 @@
-capwidth core bench: offset of ca_core alone as pulse width at CX = CR, before trim
-* Minimal stand-in, to be replaced by the core bench of the ca design. The same method as
-* benches/offset.sp on ca_core alone: MODn is clocked, SIM is a bench waveform as if OUT were high
-* for 5 us (period 2) and 7 us (period 3) after the CK fall, and a 0 V source across OUTP/OUTN
-* takes the CI current. The bench drives the sensor (CX = CR = 0.19 pF, 1 pF pins, VS a 0.6 V
-* triangle as the ramp makes it) and sinks the steered currents (IDI 25 nA, IM 9.9 nA at the
-* typical gain code, IPED 4 nA) and the two 100 nA bias currents, each with a real source
-* resistance. tau = tau0 - I0 (tau1 - tau0) / (I1 - I0), offset_pct_fs = (tau - 5 us) / 17.5 us.
+capwidth core: offset of ca_core alone at CX = CR, from charge balance on CI
+* ---------------------------------------------------------------------------------------------
+* core.sp  ca_core offset with the bench's own drive
+* ---------------------------------------------------------------------------------------------
+* The loop is opened: SIM is a bench waveform, as if OUT were high for 5 us after each CK fall
+* (periods 1 and 2) and 7 us (period 3), and CI is shorted by a 0 V source that reads its
+* current. With I0 and I1 the mean CI currents of periods 2 and 3, the loop would balance at
+* tau = 5 us - I0 (2 us) / (I1 - I0). Iped = 0.4 IM, so an ideal core gives exactly 5 us.
 .param vdd=1.8
+.param per=50u iim=9.9n iped={0.4*iim} idi=25n
 .options num_threads=1
 .include ../spice/ca_core.spice
 
-* supply and clocks
 vdd vdd 0 {vdd}
-vck ckd 0 pulse(0 {vdd} 0 5n 5n {25u-5n} 50u)
+ibca vdd ibca 100n
+ibcm vdd ibcm 100n
+
+* clocks, 1 kOhm and 5 ns edges
+vck ckd 0 pulse(0 {vdd} 0 5n 5n {per/2-5n} {per})
 rck ckd ck 1k
-vckb ckbd 0 pulse({vdd} 0 0 5n 5n {25u-5n} 50u)
+vckb ckbd 0 pulse({vdd} 0 0 5n 5n {per/2-5n} {per})
 rckb ckbd ckb 1k
 vsim simd 0 pwl(0 {vdd} 30u {vdd} 30.005u 0 50u 0 50.005u {vdd} 80u {vdd} 80.005u 0
 + 100u 0 100.005u {vdd} 132u {vdd} 132.005u 0 150u 0 150.005u {vdd})
@@ -23,29 +27,26 @@ vsimb simbd 0 pwl(0 0 30u 0 30.005u {vdd} 50u {vdd} 50.005u 0 80u 0 80.005u {vdd
 + 100u {vdd} 100.005u 0 132u 0 132.005u {vdd} 150u {vdd} 150.005u 0)
 rsimb simbd simb 1k
 
-* bias and steered currents
-iibca vdd ibca 100n
-ribca vdd ibca 10G
-iibcm vdd ibcm 100n
-ribcm vdd ibcm 10G
-iidi idi 0 25n
-ridi idi 0 100G
-iim im 0 9.9n
-rim im 0 100G
-iiped iped 0 4n
-riped iped 0 100G
-
-* sensor: VS rises at 1.5 times its falling slope in CK = 1 and falls 0.6 V in CK = 0
-vvs vsd 0 pulse(0.6 1.2 0 16.7u 25u 8.3u 50u)
-rvs vsd vs 1k
+* sensor drive: 0.6 V triangle, rising while CK = 1, through 2 kOhm
+vtri trid 0 pwl(0 0.61 25u 1.21 50u 0.61 75u 1.21 100u 0.61 125u 1.21 150u 0.61)
+rtri trid vs 2k
+cvs vs 0 1p
 csx vs inx 0.19p
 csr vs inr 0.19p
-cpvs vs 0 1p
 cpx inx 0 1p
 cpr inr 0 1p
 
+* steered currents, each with a drain's capacitance
+iidi idi 0 {idi}
+cidi idi 0 20f
+iim im 0 {iim}
+cim im 0 20f
+iiped iped 0 {iped}
+ciped iped 0 20f
+
 xcore vdd 0 ck ckb sim simb 0 vdd inx inr idi im iped ibca ibcm outp outn ca_core
 vci outp outn 0
+.save i(vci) v(outp) v(outn)
 
 .tran 20n 150u
 .meas tran i0 avg i(vci) from=50u to=100u
