@@ -19,18 +19,19 @@ file mkdir [file join $out cells]
 # instance path, and every class should hold the same number of devices.
 
 set matched {
-    mirror  {XCA/XMPDP* XCA/XMPOP* XCA/XMPDN* XCA/XMPON*}
-    sink    {XCA/XSP*   XCA/XSN*}
-    inbias  {XCA/XINP/XIB* XCA/XINN/XIB*}
-    boost   {XCA/XINP/XBI  XCA/XINN/XBI}
-    cgate   {XCA/XINP/XCG  XCA/XINN/XCG}
-    bload   {XCA/XINP/XBL  XCA/XINN/XBL}
+    mirror  {XCA/XMP1* XCA/XMP2* XCA/XMP3* XCA/XMP4*}
+    sink    {XCA/XMS1*  XCA/XMS2*}
+    inbias  {XCA/XINX/XIS* XCA/XINR/XIS*}
+    inret   {XCA/XINX/XIR* XCA/XINR/XIR*}
+    boost   {XCA/XINX/XBI  XCA/XINR/XBI}
+    cgate   {XCA/XINX/XCG  XCA/XINR/XCG}
+    bload   {XCA/XINX/XBL  XCA/XINR/XBL}
 }
 
 # Capacitor pairs that share a row, without dummies
 set paired {
     ci      {XCI1 XCI2}
-    comp    {XCA/XINP/XCC XCA/XINN/XCC}
+    comp    {XCA/XINX/XCC XCA/XINR/XCC}
     cmcomp  {XCM/XCCP XCM/XCCN}
 }
 
