@@ -15,11 +15,11 @@
 
 * ---- circuit values ----
 * CI and the steered currents of ca, the comparator's low trip point and the outputs' common mode
-.param ic_ci  = 1.5p
-.param ic_di  = 26n
-.param ic_im  = 10.5n
+.param ic_ci  = 0.77p
+.param ic_di  = 25n
+.param ic_im  = 9.9n
 .param ic_vl  = -1.2m
-.param ic_cm  = 0.76
+.param ic_cm  = 0.684
 
 * Servo hold nodes and the ramp's foot at a CK rise, from benches/own/servo.sp at 27 C, moved by
 * their temperature coefficients. The corner is told by its supply.
@@ -33,8 +33,8 @@
 * scale. The two terms are fitted to the first pulses of the nl run at tt, ten periods, and must
 * be fitted again when the current amplifier changes. vd must start below VL: above VH, Q starts
 * high, flop H flags a clipped pulse at the first CK rise, and EQ empties CI.
-.param ic_first_0  = -14m
-.param ic_first_fs = 40m
+.param ic_first_0  = 0
+.param ic_first_fs = 0
 .param ic_vd = {min(ic_vl - 0.5 * (ic_di - ic_im - dcx * 0.6 / 25u) * max(25u - ic_tau, 0) / ic_ci
 + + ic_first_0 + ic_first_fs * dcx / 0.29p, ic_vl - 1m)}
 
