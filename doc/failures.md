@@ -249,3 +249,23 @@ common-gate drains.
   the outputs is about 1.1 pF with parasitics, and vd falls about 17 mV/us after the CK fall near
   dC = 0 (whole circuit, tt, read from vd), against 20 mV/us in the clean-pulse budget. The split
   CI is already at 0.1 pF; the slope now waits on a CMFB that needs less capacitance. Open.
+
+## Noise bench
+
+Figures from `signoff sim` of benches/noise.sp with the extracted ca_core, at tt, slow and fast.
+
+- **The comparator's noise was read at its latch.** The bench referred the noise at the latch
+  nodes (xcmp.a, xcmp.b) to the input with the latch in a stable state, where its gain from the
+  input is small, and divided by a typed slope of 9.2 mV/us: 3.6 mV rms and 390 ns, most of a
+  2.27 % FS jitter at tt. Fix: the noise is read at the preamplifier's outputs (xcmp.n1, xcmp.n2)
+  with vd 5 mV off centre, 54 to 63 uV rms from 10 Hz to 1 MHz, over phase B's slope from a
+  transient of the core (13.1, 14.5 and 16.0 mV/us at slow, tt and fast): 4.7 to 4.9 ns.
+- **Chopped flicker counted as if it were not chopped, and the summing nodes' noise left out.**
+  The bench averaged the whole CI noise density from 10 Hz to 20 kHz, flicker of the commutated
+  and swapped units included, and had no term for the pins. Fix: the core's spectrum is held
+  flat below 2 kHz (3.4e-27 to 3.9e-27 A2/Hz of flicker removed), the IM path keeps its flicker
+  from its own circuit, every spectrum is weighted by one period's sinc^2, and the pins' charge
+  C_S v_n is demodulated from CK's odd harmonics. Result: 0.418, 0.473 and 0.515 % FS at slow,
+  tt and fast (sigma_ca 66 to 78 ns, sigma_en 31 to 44 ns). The fast corner misses the row's
+  0.5 % FS, and every corner misses the 0.4 % aim. With 5 pF pins the pins' term grows to 103
+  to 149 ns and the total to 0.70 to 0.96 % FS. Open.
