@@ -21,9 +21,10 @@ capwidth noise: RMS pulse-width jitter, an estimate from .noise
 * and its odd harmonics, where the period's integration nulls it. Their devices are renumbered in
 * the extracted core, so the core's flicker is not split by name: the core's spectrum is held flat
 * below 2 kHz at its value there (about ten times the chopped groups' flicker corner of 200 to
-* 300 Hz, and far below the input loop's roll-off). Names on the schematic put the core's unchopped
-* flicker (cascodes, CMFB, bias lines, swap and steering switches) near 1e-30 A2/Hz, against about
-* 7e-26 in all, so this drops nothing that counts. The IM path (mdac, pdac) is not chopped and
+* 300 Hz, and far below the input loop's roll-off). A per-device .noise summary of the schematic
+* at tt (state A, averaged over 10 Hz to 20 kHz) put the core's unchopped flicker (cascodes, CMFB,
+* bias lines, swap and steering switches) near 2e-30 A2/Hz input-referred, against about 7e-26 in
+* all, so the flattening drops nothing that counts. The IM path (mdac, pdac) is not chopped and
 * keeps its flicker from 10 Hz, taken from its own circuit, so the core's flattening cannot touch
 * it. The ramp's currents are the bench's: dI is steered to both sides in turn and its slow noise
 * cancels, and Iramp's own noise is not counted.
