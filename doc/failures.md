@@ -235,6 +235,18 @@ common-gate drains.
   deg at vd = 0, at 0.5 uS. The capacitors act as 0.9 pF across the outputs, so the split CI is
   0.1 pF. Still open: 1 uS, the linear range (the common mode moves 152 to 172 mV at
   vd = +-0.5 V) and 60 deg at vd = 0. Third attempt; a fix needs a faster sink gate line.
+- **Split output sinks, not kept.** Each sink was split into a fixed part on a new line VBN
+  from IB_CA (the XMS units, about 25 nA) and a trimming part on VCMFB (two W 0.5 / L 2 units),
+  both before the swap switches; in cmfb the sensing drains were mirrored onto VCMFB with the
+  reference drains returning their share there, so the pairs rested near balance, with 150 nA
+  tails and VCMFB at about 0.1 pF. The cmfb bench (schematic) gave 70.1 deg and 1.17 uS at tt,
+  75.9 deg and 0.69 uS at slow, 60.4 deg and 1.31 uS at fast, the common mode moving 13 to
+  27 mV to the ends. The core bench (slow, 40 seeds, schematic) then gave an offset sigma of
+  7.93 % FS against 0.59, with one seed at -23.3 % FS, so the change was reverted. Suspected
+  cause: the trimming units' mismatch (about 5 mV at W 0.5 / L 2) against a sink current that
+  the faster loop now follows within each phase, which the swap does not cancel; not yet
+  separated from the settling spread (tau 0.9 to 8.0 us) that the same run reports. At slow
+  both pairs still leave their range at 250 mV a side.
 - **Input settling at 5 pF.** With 0.8 pF at the booster output the loop crossed at 43 kHz and
   needed 12.6 us to settle within 1 % at tt with 5 pF on the pin. Fix: 0.51 pF, 9.0 us at tt and
   8.5 us at slow, margin 65 and 67 deg.
