@@ -15,7 +15,7 @@
 
 * ---- circuit values ----
 * CI and the steered currents of ca, the comparator's low trip point and the outputs' common mode
-.param ic_ci  = 0.77p
+.param ic_ci  = 0.913p
 .param ic_di  = 25n
 .param ic_im  = 9.9n
 .param ic_vl  = -1.2m
@@ -27,14 +27,13 @@
 .param ic_vr = {(vdd < 1.7 ? 0.652 : (vdd > 1.9 ? 0.587 : 0.613)) - 1.18m * (tic - 27)}
 
 * ---- integrator at the CK rise ----
-* VL less phase C's fall over T/2 - tau, with Isig = dC 0.6 V / 25 us, plus a correction for the
-* first period. The inputs and the common-mode loop start from a DC operating point that carries
-* no sensor current, so the first phase A ends about 14 mV high at dC = 0 and 26 mV low at full
-* scale. The two terms are fitted to the first pulses of the nl run at tt, ten periods, and must
-* be fitted again when the current amplifier changes. vd must start below VL: above VH, Q starts
-* high, flop H flags a clipped pulse at the first CK rise, and EQ empties CI.
+* VL less phase C's fall over T/2 - tau, with Isig = dC 0.6 V / 25 us, plus a term linear in dC.
+* ic_ci and that term are fitted to the settled CK-rise levels of the whole circuit at tt, ten
+* periods (vd = -168 mV at dC = 0 and -31 mV at full scale), and must be fitted again when the
+* current amplifier changes. vd must start below VL: above VH, Q starts high, flop H flags a
+* clipped pulse at the first CK rise, and EQ empties CI.
 .param ic_first_0  = 0
-.param ic_first_fs = 0
+.param ic_first_fs = -17m
 .param ic_vd = {min(ic_vl - 0.5 * (ic_di - ic_im - dcx * 0.6 / 25u) * max(25u - ic_tau, 0) / ic_ci
 + + ic_first_0 + ic_first_fs * dcx / 0.29p, ic_vl - 1m)}
 
