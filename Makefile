@@ -6,7 +6,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM      := signoff sim $(CONFIG)
 CORNERS  := tt,slow,fast
 
-.PHONY: all test unit cosim layout lock signoff pending demo own rin leak buflag servo trim windup step pins comp glue stmux slopes seq clean
+.PHONY: all test unit cosim layout lock signoff pending demo own rin leak buflag servo trim windup step pins comp glue stmux slopes seq crossings clean
 
 all: test
 
@@ -78,6 +78,11 @@ step:
 	$(SIM) step --corner tt
 seqcosim: cosim
 	$(SIM) seqcosim --corner tt
+
+# Each block's shortest bench at the crossing corners (benches/crossings.toml), outside CI.
+CROSSINGS := slow_hv,fast_lv,tt_rc_high,tt_rc_low,slow_rc_low,fast_rc_high
+crossings: layout
+	signoff sim benches/crossings.toml startup buffer servo trim stmux comp glue input cmfb offset --corner $(CROSSINGS) -j 2
 
 clean:
 	rm -rf build

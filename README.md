@@ -6,29 +6,32 @@ CR = 0.19 pF on a common drive node. Once per period of a 20 kHz clock the IP gi
 
     tau = 5 us + 17.5 us * (CX - CR) / 0.29 pF
 
-by charge balance on an integrating capacitor CI: a servoed triangle drives the sensor, a
-commutator demodulates the sensor current at the low-impedance inputs of a fully differential
-current amplifier, and a feedback current IM, steered by the clock and by the output itself,
-balances it. The pulse width rests on a capacitance ratio (sensor to an on-chip MIM), current
-ratios and the clock period; the reference current, the comparator's delay and its thresholds
-cancel. A 5-bit pin trim moves the pedestal (1.5 % FS a code), a 4-bit pin trim the gain, and a
-self-test sequencer (SystemVerilog) swaps the sensor for an on-chip 0.1 pF pair and counts the
-pulse width in test-clock ticks. The limit on power is 60 uW.
+by charge balance on an integrating capacitor CI. A servoed triangle drives the sensor, each sensor
+pin has its own regulated common-gate input, and a commutator at the inputs' drains demodulates the
+sensor current into a fully differential current amplifier of gain 1/2. A feedback current IM,
+steered by the clock and by the output itself, balances it. The mirror and output-sink units swap
+at every clock edge, so their mismatch averages out. The pulse width rests on a capacitance ratio
+(sensor to an on-chip MIM), current ratios and the clock period. A 5-bit pin trim moves the
+pedestal (1.5 % FS a code), a 4-bit pin trim the gain, and a self-test sequencer (SystemVerilog)
+swaps the sensor for an on-chip 0.1 pF pair and counts the pulse width in test-clock ticks. The
+limit on power is 60 uW.
 
-Everything is hand-written SPICE on the kit's devices, one block a file in `spice/`; the
-interfaces are in `doc/blocks.md`, the design failures met in `doc/failures.md`, the review of
-the plan in `doc/review.md` and `doc/design_review.rst`.
+Every block is hand-written SPICE on the kit's devices, one block a file in `spice/`. The
+integrating core ca_core is drawn by a Magic Tcl script (`layout/ca_core.tcl`) from its netlist and
+simulated as extracted in every whole-circuit row. The documents are in `doc/`: the block
+interfaces, the design failures met, the design review with its coverage, the own runs, the layout
+and the datasheet.
 
 ```
-             CK --+-------------------+----------------------------------------+
-                  |                   |                                        |
-  +------+ Iref  +v---------+ VS    +-v-----+ INX  +-----+  +-------+  outp  +-v--------+
-  | bias |------>| ramp     |------>| stmux |----->| MODn|->| ca    |==CI====| comp     |
-  | beta |       | Cramp,   | VT    | MIM   | INR  |     |  | gain  |  outn  | + glue   |--> OUT
-  | mult |       | servo,   |------>| pair  |----->|     |->| 1/2   |<-cmfb->| (AND /CK)|
-  +------+       | buffer   |       +---^---+      +-----+  +--^----+        +----+-----+
-                 +----+-----+           | TEST                 | dI, IM, Iped      | OUT
-                      | Iramp (servoed) |                      | steered by CK/OUT |
+             CK --+---------------------------------+--------------------------+
+                  |                                 |                          |
+  +------+ Iref  +v---------+ VS    +-------+ INX  +v------------------+ outp +v---------+
+  | bias |------>| ramp     |------>| stmux |----->| in X -+   MODn   |==CI==| comp     |
+  | beta |       | Cramp,   | VT    | MIM   | INR  |       +-> mirrors|      | + glue   |--> OUT
+  | mult |       | servo,   |------>| pair  |----->| in R -+   ca     |<cmfb>| (AND /CK)|
+  +------+       | buffer   |       +---^---+      +---^--------------+      +----+-----+
+                 +----+-----+           | TEST         | dI, IM, Iped            | OUT
+                      | Iramp (servoed) |              | steered by CK/OUT       |
                       +--> mdac (GT[3:0]) --> IM, IM-unit --> pdac (OT[4:0]) --> Iped
   capwidth_seq (SystemVerilog, TCK 4 MHz): START -> TEST, counts OUT in TCK ticks over 8 periods -> SDO
 ```
@@ -73,18 +76,23 @@ from a layout yet. A row marked pending is listed in signoff/pending with its re
 
 ## Commands
 
-    make test     # what CI runs: the measurement and logic tests, signoff run on every
-                  # configuration in signoff/, then the open items of signoff/pending
+    make test     # what CI runs: the measurement and logic tests, the layout of ca_core,
+                  # signoff run on every configuration in signoff/, then signoff/pending
+    make layout   # ca_core drawn from its netlist into build/layout/ca_core.gds
     make demo     # the whole circuit at typical over the sensor's pressure range
 
-`make own` runs the own benches beside the rows (input resistance and buffer lag, leakage, servo
-settling, trim steps, recovery from clipping); their first results are in `doc/own-runs.md`.
-`tclsh tools/results.tcl` rewrites the table above from the last `signoff run`.
+Own runs beside the rows are make targets whose results are recorded in `doc/own-runs.md`:
+`make range` (width range over both trims), `make pins` (0 to 5 pF on each sensor pin),
+`make step` (100 periods tracking a pressure step), `make windup`, `make trim`,
+`make servo`, `make crossings` (each block's shortest bench at the crossing corners) and others
+listed in the Makefile. `tclsh tools/results.tcl` rewrites the table above from the last
+`make test`.
 
 ## Required tools
 
 - `signoff`, the project's sign-off command (`signoff help`), installed on the machine. Its last
-  line is the verdict, and only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that all that
+  line is the verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that all that
   failed is on the list of open items, signoff/pending.
-- ngspice 45 with d_cosim, Icarus Verilog 13, Tcl 8.6 with tcllib, and the SKY130 kit under
-  `$PDK_ROOT` (sky130A).
+- ngspice 45 with d_cosim, Magic, netgen and KLayout (run by signoff for DRC, LVS and
+  extraction), Icarus Verilog 13, Tcl 8.6 with tcllib, and the SKY130 kit under `$PDK_ROOT`
+  (sky130A).
