@@ -82,7 +82,7 @@ seqcosim: cosim
 # Each block's shortest bench at the crossing corners (benches/crossings.toml), outside CI.
 CROSSINGS := slow_hv,fast_lv,tt_rc_high,tt_rc_low,slow_rc_low,fast_rc_high
 crossings: layout
-	signoff sim benches/crossings.toml startup buffer servo trim stmux comp glue input cmfb offset --corner $(CROSSINGS) -j 2
+	signoff sim benches/crossings.toml startup buffer servo trim stmux comp glue input cmfb offset --samples 0 --corner $(CROSSINGS) -j 2
 
 clean:
 	rm -rf build

@@ -281,3 +281,27 @@ Figures from `signoff sim` of benches/noise.sp with the extracted ca_core, at tt
   tt and fast (sigma_ca 66 to 78 ns, sigma_en 31 to 44 ns). The fast corner misses the row's
   0.5 % FS, and every corner misses the 0.4 % aim. With 5 pF pins the pins' term grows to 103
   to 149 ns and the total to 0.70 to 0.96 % FS. Open.
+
+## Integration of revision 2
+
+- **dI larger in CK = 1 than in CK = 0, moving with the supply.** The own bench
+  benches/own/supply_parts.sp (ramp, DACs and stmux as transistors, bench sources at the summing
+  nodes' level) put the ramp's and DACs' share of the pedestal's change from 1.62 to 1.98 V at
+  +43 ns at slow (dI's asymmetry between the halves, 208 against 251 ns of pedestal), +22 ns at tt
+  and +21 ns at fast. Cause, in part: the hold switch XMT1 of the servo left its channel charge on
+  CH2 at the CK fall, so VH and Iramp sat about 0.4 mV and 0.5 % higher through CK = 0 than through
+  CK = 1, by an amount that follows VDD. Fix: XMT1 doubled and a half-size dummy XMT1D on CKB; the
+  asymmetry's change over the supply fell to +23 ns at slow, +6 ns at tt and +17 ns at fast. The
+  rest of the asymmetry (180 to 290 ns of pedestal over the corners) is a spike of about 1.3 fC at
+  each CK rise and a 0.3 % difference of the mean current, with a ripple of about +-2 nA from the
+  servo. Not isolated further; the pedestal trim absorbs its mean.
+- **Start state of the whole-circuit benches off by 30 mV after the core changed.** The settled
+  CK-rise level of vd at tt is -168 mV at dC = 0 and -31 mV at full scale with ca revision 2
+  (read from vd in a ten-period run), against -197 and -14 mV from the first cut's formula. Fix:
+  the integrating capacitance of the formula (0.913 pF) and a term linear in dC refitted to those
+  levels (benches/start.inc).
+- **A false equalising pulse in the middle of phase A.** With the start state fixed, the
+  full-scale run at tt still showed one 0.9 us EQ pulse 2.6 us after a CK rise. Flop H's master
+  node jumped from 0 to 0.91 V when Q rose while its clock was steady high, and hung near mid-rail
+  for 0.9 us, so H read 1 while the one-shot was open. See the glue entry below for the cause and
+  fix.
