@@ -305,3 +305,12 @@ Figures from `signoff sim` of benches/noise.sp with the extracted ca_core, at tt
   node jumped from 0 to 0.91 V when Q rose while its clock was steady high, and hung near mid-rail
   for 0.9 us, so H read 1 while the one-shot was open. See the glue entry below for the cause and
   fix.
+- **Cause and fix of the false equalising pulse.** In the run with Gear integration and the first
+  flop, flop H's slave node S1 fell from 1.8 V to 0 in one 9 ns step while its clock, its master
+  and Q were all steady, so H read 1 for the rest of the half period. The slave and master were
+  held by keepers of W 0.42 / L 1, far weaker than anything else on those nodes, and the
+  trapezoidal rule at 20 ns steps let the master swing near mid-rail for 0.9 us after a Q edge.
+  Fix: both keepers at full strength (their feedback gates are clocked, so nothing fights them),
+  and Gear integration for every simulation of the project (signoff's [spice] options). With both,
+  the full-scale probe at tt ran four periods with EQ low after power-up; with full keepers but the
+  trapezoidal rule, EQ still fired once in period 2.
