@@ -46,11 +46,11 @@ XB1 C1 CN VDD VSS glue_inv
 XB2 CN CP VDD VSS glue_inv
 XT1 D M1 CN CP VDD VSS glue_tg
 XI1 M1 M2 VDD VSS glue_inv
-XI2 M2 M3 VDD VSS glue_inv  ; full-strength keeper: the feedback gate is clocked, so nothing fights it
+XI2 M2 M3 VDD VSS glue_inv wn=0.42 wp=0.42 l=1
 XT2 M3 M1 CP CN VDD VSS glue_tg
 XT3 M2 S1 C1 CN VDD VSS glue_tg
 XI3 S1 QO VDD VSS glue_inv
-XI4 QO S3 VDD VSS glue_inv  ; full-strength keeper
+XI4 QO S3 VDD VSS glue_inv wn=0.42 wp=0.42 l=1
 XT4 S3 S1 CN CP VDD VSS glue_tg
 .ends glue_dff
 

@@ -305,12 +305,16 @@ Figures from `signoff sim` of benches/noise.sp with the extracted ca_core, at tt
   node jumped from 0 to 0.91 V when Q rose while its clock was steady high, and hung near mid-rail
   for 0.9 us, so H read 1 while the one-shot was open. See the glue entry below for the cause and
   fix.
-- **Cause and fix of the false equalising pulse.** In the run with Gear integration and the first
-  flop, flop H's slave node S1 fell from 1.8 V to 0 in one 9 ns step while its clock, its master
-  and Q were all steady, so H read 1 for the rest of the half period. The slave and master were
-  held by keepers of W 0.42 / L 1, far weaker than anything else on those nodes, and the
-  trapezoidal rule at 20 ns steps let the master swing near mid-rail for 0.9 us after a Q edge.
-  Fix: both keepers at full strength (their feedback gates are clocked, so nothing fights them),
-  and Gear integration for every simulation of the project (signoff's [spice] options). With both,
-  the full-scale probe at tt ran four periods with EQ low after power-up; with full keepers but the
-  trapezoidal rule, EQ still fired once in period 2.
+- **Cause of the false equalising pulse, and what was done.** Flop H's storage nodes are held by
+  keepers of W 0.42 / L 1, far weaker than anything else on those nodes. With the trapezoidal rule
+  and 20 ns steps, a Q edge while the clock was steady set the master near mid-rail for 0.9 us
+  (no real latch hangs that long: the rule neither damps nor regenerates a mode much faster than
+  the step). With Gear integration the same run had no false EQ through four periods, but the
+  slave node still fell from 1.8 V to 0 in one 9 ns step with its clock, master and Q steady (while
+  the one-shot was closed, so EQ stayed low apart from a pulse under 1 ns at the next CK rise).
+  Full-strength keepers removed the jumps in the whole circuit, but then the master lost the fight
+  with its clocked feedback gate at the clock edge and took the wrong level (glue bench at tt: EQ
+  at 0 and 50 us instead of 150 and 250 us); L = 0.4 keepers failed the same way. Kept: the
+  first keepers and Gear integration for every simulation of the project (signoff's [spice]
+  options). Open: a flop whose feedback gate opens only after its input gate has closed, so the
+  keepers can be strong, and a check of the whole circuit with a smaller largest time step.
