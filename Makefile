@@ -40,7 +40,7 @@ lock:
 	signoff lock
 
 signoff: cosim layout
-	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
+	@failed=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || failed=1; done; exit $$failed
 
 pending:
 	@echo "== signoff/pending: what is not met or not built yet"
