@@ -203,3 +203,51 @@ The whole circuit at tt over the sensor's pressure range (clamped-plate model, C
 | 0.8 | 0.235 | 7.71 |
 | 1.2 | 0.283 | 10.59 |
 | 1.6 | 0.480 | 22.51 |
+
+## Corners closed: crossings (`make crossings`)
+
+Each block's shortest bench at the crossing corners of benches/crossings.toml: slow at 1.98 V
+(slow_hv), fast at 1.62 V (fast_lv), and the passives against the transistors (tt_rc_high,
+tt_rc_low, slow_rc_low, fast_rc_high). Run on 2026-12-23 with `signoff sim benches/crossings.toml`,
+schematic except the offset bench, which simulates the extracted ca_core. bias, rbuf, ramp, stmux,
+mdac and pdac were run before the glue keepers and the Gear option changed; comp, input, cmfb and
+offset after ca revision 2 landed.
+
+| bench (figure) | slow_hv | fast_lv | tt_rc_high | tt_rc_low | slow_rc_low | fast_rc_high |
+|---|---|---|---|---|---|---|
+| startup (settle us / Iref nA) | 10.73 / 76.5 | 10.17 / 130.0 | 10.41 / 87.6 | 10.23 / 118.3 | 10.27 / 98.4 | 10.45 / 100.6 |
+| buffer (PM deg) | 88.8 | 88.9 | 89.0 | 88.5 | 88.6 | 88.9 |
+| servo (swing V / periods to settle / dither %) | 0.638 / 9 / 0.65 | 0.576 / 9 / 0.09 | 0.599 / 7 / 0.05 | 0.620 / 5 / 0.03 | 0.617 / 6 / 0.09 | 0.571 / 6 / 0.06 |
+| servo (IRM / discharge) | 0.997 | 0.999 | 0.998 | 0.999 | 0.998 | 1.031 |
+| trim (span at GT 0 / 15, %) | +11.9 / -10.4 | +11.9 / -10.4 | +11.9 / -10.4 | +11.9 / -10.4 | +11.9 / -10.4 | +11.9 / -10.4 |
+| trim (pedestal step, % FS) | 1.48 to 1.56 | 1.48 to 1.56 | 1.50 to 1.54 | 1.50 to 1.54 | 1.48 to 1.52 | 1.55 to 1.56 |
+| stmux (drive lag ns, VS / VT) | 1.24 / 0.43 | 1.70 / 0.46 | 1.49 / 0.51 | 1.49 / 0.40 | 2.75 / 0.74 | 1.12 / 0.39 |
+| comp (hysteresis mV / noise mV rms) | 1.44 / 0.151 | 0.70 / 0.182 | 1.24 / 0.166 | 1.24 / 0.166 | 1.47 / 0.151 | 0.70 / 0.182 |
+| input (PM deg) | 80.9 | 77.7 | 80.6 | 78.1 | 78.4 | 80.2 |
+| cmfb (PM deg, lowest of vd = 0 and the ends) | 57.2 | 49.9 | 56.3 | 50.9 | 51.9 | 55.4 |
+| offset (% FS, nominal sample) | 7.9 | 125.6 | -2.5 | 0.1 | -0.1 | -2.7 |
+
+The reference current drops to 76.5 nA at slow_hv and 72 nA at the slow corner itself, below the
+plan's 100 to 200 nA; it cancels in the width, and every block that uses it worked there. The
+servo's swing moves from 0.571 to 0.638 V over the crossings; the swing also cancels. The CMFB
+misses 60 deg at every crossing, as at the three corners (signoff/pending). The offset bench at
+slow_hv and fast_lv starts its ramp from the state of the corner that its supply names (ramp_ic.inc
+picks the corner by VDD), so those two figures are not valid yet, and the core at fast with 1.62 V
+is listed as open. The glue bench and the whole circuit were not run at the crossings.
+
+## Supply: the ramp's and DACs' share (`supply_parts`)
+
+The own bench benches/own/supply_parts.sp holds the summing nodes at 0.5 V with bench sources and
+reads, from the charges of the last of 16 periods, the parts of the pedestal and span that ramp,
+stmux, mdac and pdac set. Run on 2026-12-23 at each corner with `--at vdd=1.62,1.98` (schematic),
+after the hold switch's dummy (doc/failures.md, "Integration of revision 2"):
+
+| corner | dI asymmetry, 1.62 / 1.98 V (ns) | Iped part (ns) | span part (us) |
+|---|---|---|---|
+| slow | 178.8 / 202.0 | 4507.7 / 4478.0 | 15.488 / 15.506 |
+| tt | 216.8 / 222.4 | 4555.5 / 4555.6 | 17.372 / 17.388 |
+| fast | 269.4 / 286.0 | 4662.9 / 4660.6 | 19.692 / 19.684 |
+
+At slow these blocks move the pedestal by -7 ns and the span by +18 ns between the supplies
+(0.04 and 0.1 % FS), so the rest of the supply row's figure comes from the current amplifier,
+the comparator and the glue. Before the dummy, the asymmetry moved by 43 ns at slow.
