@@ -25,7 +25,7 @@ foreach d 0 0.29e-12
     alterparam dcx = $d
     reset
     save v(out)
-    tran 20n 300u
+    tran 20n $&tstop
     wrdata pins_{$d}_{$n}.txt v(out)
     destroy all
     let k = k + 1
