@@ -19,7 +19,7 @@ the plan is named here and in doc/failures.md.
 | Iped | 0.357 IM = 3.5 nA at OT = 16; 0.021 IM a code | the plan's 0.4 IM less two units: see pdac |
 | dI | Iramp / 4 = 25 nA (needs dI > IM + Isig,max = 18 nA) | |
 | Isig | dC |dVS/dt| = 7.0 nA at full scale | |
-| CI | 1 to 2 pF MIM across OUTP/OUTN | plan |
+| CI | 0.1 pF split MIM across OUTP/OUTN plus cmfb's 1.8 pF from each output to VSS: about 0.9 to 1.2 pF effective (settled CK-rise levels and the phase-B slope at tt) | ca revision 2 |
 
 ## Supplies and levels
 
@@ -34,24 +34,21 @@ block; the user block receives it in an NMOS diode (or whatever it needs) to VSS
 each, PTAT-like; no block may depend on its absolute value for the pulse width (the reference
 current cancels). Ports: IB_RAMP, IB_BUF, IB_CA, IB_CMFB, IB_CMP.
 
-## Steered currents at the current amplifier's inputs (signs)
+## Steered currents and signs
 
-All three are sinks: each port is the drain of an NMOS current source in ramp, mdac or pdac; the
-CA's steering switches (after MODn) connect IDI and IPED to one of the CA's two summing nodes P and
-N, or, for IPED in CK = 0, to a dump node. IM is steered into the mirror diode of side P or side N
-instead (through a cascode that holds the IM port at 0.44 to 0.58 V): the same sign and gain, and
-its edge near the end of a full-scale pulse no longer upsets the regulated input loops just
-before MODn swaps the pins (doc/failures.md). "Sinks from P" below means "adds to side P's mirror
-current" for IM. vd = v(OUTP) - v(OUTN).
+All three steered currents are sinks: each port is the drain of an NMOS current source in ramp,
+mdac or pdac. Each sensor pin has its own regulated input, and MODn sits at the two common-gate
+drains, so the pins never switch. IDI and IPED are sunk from the sources of the PMOS output
+cascodes, past the mirrors: a current sunk on the side that feeds OUTN makes vd rise. IM joins the
+mirror diode DP or DN through a cascode that holds the IM port at 0.40 to 0.56 V. vd = v(OUTP) -
+v(OUTN).
 
-- Current flowing into summing node P makes vd rise; into N makes vd fall.
-- MODn: CK = 1 joins INX to P and INR to N; CK = 0 joins INX to N and INR to P. The sensor
-  current then always makes vd rise for dC > 0 (VS rises in CK = 1 and falls in CK = 0).
-- IDI (dI): sinks from N while CK = 1 (vd up), from P while CK = 0 (vd down).
-- IM: sinks from P while SIM = 1 (SIM = CK or OUT; vd down), from N while SIM = 0 (vd up).
-- IPED: sinks from N while CK = 1 (vd up); while CK = 0 it goes to the dump node.
-- CI current = 1/2 of (current into P less current into N): steering a current I wholly into one
-  node gives I/2 on CI (per-side mirror ratio 1).
+- MODn: CK = 1 sends input X's drain current to DP and input R's to DN; CK = 0 the reverse. The
+  sensor current then always makes vd rise for dC > 0 (VS rises in CK = 1 and falls in CK = 0).
+- IDI (dI): makes vd rise while CK = 1 and fall while CK = 0.
+- IM: makes vd fall while SIM = 1 (SIM = CK or OUT) and rise while SIM = 0.
+- IPED: makes vd rise while CK = 1; while CK = 0 it goes to a replica dump node.
+- A current steered wholly to one side gives I/2 on CI (mirror ratio 1, output sinks shared).
 
 Phase A (CK = 1): CI current 1/2 (Isig + dI - IM + Iped), vd rises through VH, OUT held low.
 Phase B (CK = 0, OUT = 1): 1/2 (Isig - dI - IM), vd falls to VL, the comparator drops, OUT ends.
@@ -69,7 +66,7 @@ Balance: IM tau = dC dVs + Iped T / 4.
 | ca | VDD VSS CK CKB SIM SIMB EQ EQB INX INR IDI IM IPED IB_CA VCMFB OUTP OUTN | MODn, regulated common-gate inputs, steering, output mirrors, equalising switch across OUTP/OUTN while EQ = 1 |
 | cmfb | VDD VSS OUTP OUTN IB_CMFB VCMFB | gate sensing, reference made inside from its bias |
 | ca_core | VDD VSS CK CKB SIM SIMB EQ EQB INX INR IDI IM IPED IB_CA IB_CMFB OUTP OUTN | ca + cmfb + CI (split MIM); the drawn level |
-| comp | VDD VSS INP INN IB Q | hysteresis 5 to 15 mV, Q = 1 when INP - INN > VH |
+| comp | VDD VSS INP INN IB Q | hysteresis about 2 mV (1.4 to 2.9 mV over the corners), Q = 1 when INP - INN > VH |
 | glue | VDD VSS CK Q TEST OUT SIM SIMB CKB TESTB EQ EQB | OUT = Q and /CK; SIM = CK or OUT; clip detector drives EQ |
 | mdac | VDD VSS IRM GT0 GT1 GT2 GT3 IM IMU | IRM: Iramp sourced into the mdac's NMOS diode array; IM sink; IMU: the mirror's gate line, the IM unit for pdac |
 | pdac | VDD VSS IMU OT0 OT1 OT2 OT3 OT4 IPED | NMOS units on the IMU gate line; IPED sink, 0.021 IM a code plus 1 unit (centred for the whole circuit's +0.35 us, doc/failures.md) |
