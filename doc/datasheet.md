@@ -1,9 +1,11 @@
-# capwidth datasheet (first transistor cut)
+# capwidth datasheet (revision 2, preliminary)
 
 Capacitance-to-pulse-width readout for a differential MEMS pressure sensor, SKY130, 1.8 V.
-Status: the whole circuit runs as transistors (schematic, hand-written SPICE with junction areas and
-estimated wire loads) at the three corners of the specification; nothing is drawn or extracted yet,
-and several rows are still unmet (signoff/pending). Every figure below names the run that made it.
+Status: the whole circuit runs as transistors at the three corners of the specification. The
+integrating core ca_core is drawn and simulated as extracted (capacitance only) in every
+whole-circuit row; the other blocks are hand-written SPICE with junction areas and estimated wire
+loads. Several rows are still unmet (signoff/pending). Every figure below names the run that made
+it.
 
 ## Function
 
@@ -45,4 +47,4 @@ Block figures from the own runs are in doc/own-runs.md.
   buffer's input capacitance (Cramp' = 4.14 pF at tt).
 - The ramp's swing is held at 0.6 V by a once-a-period servo on a replica of the ramp.
 - The pedestal comes from pdac on the gain DAC's unit gate line, so the gain trim leaves it.
-- Supply power at typical: 14.3 uW (power row, schematic, the signoff run named in the README).
+- Supply power at typical: the power row of the README's results table.
