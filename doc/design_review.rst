@@ -117,7 +117,7 @@ following table lists what it showed.
      - below about 3.5 us the loop cycles with period 4
      - high
      - clean-pulse budget: small hysteresis, faster phase-B slope, dI and Iped past the mirrors
-     - own row narrow (OT = 0, every corner); own run ``make range``
+     - own row narrow_clean (OT = 0, every corner); own run ``make range``
    * - F3
      - the inputs settle in about 10 us with 1 pF pins and misfire with a few pF more
      - high
@@ -152,7 +152,7 @@ The review of revision 2 found the cases in the following table.
      - dI and Iped reach vd through the mirrors' microsecond poles, so v_lag is 40 to 180 mV
      - high
      - dI and Iped steered on the output side, past the mirrors
-     - own row narrow; own run ``benches/own/vlag.sp``
+     - own row narrow_clean; own run ``benches/own/vlag.sp``
    * - R13
      - a trimmed offset drifts with gm/I over temperature by 4 to 6 % FS
      - high
@@ -187,4 +187,4 @@ The review of revision 2 found the cases in the following table.
      - the commutated bias mismatch and the A-slope delay are missing from the clean-pulse budget
      - medium
      - h about 2 mV or return sources matched within 0.2 %; td taken at the A slope
-     - own row narrow; ``benches/own/vlag.sp``
+     - own row narrow_clean; ``benches/own/vlag.sp``
