@@ -58,7 +58,7 @@ foreach name $configs {
         set row [dict get $item name]
         if {$row eq "corners"} continue
         set status [dict get $item status]
-        set text [string map {| /} [dict get $item text]]
+        set text [string map [list | / "[pwd]/" ""] [dict get $item text]]
         if {[dict exists $pending $name:spec:$row]} { append status " (pending)" }
         lappend table "| $name | $row | $text | $status |"
     }
