@@ -251,3 +251,27 @@ after the hold switch's dummy (doc/failures.md, "Integration of revision 2"):
 At slow these blocks move the pedestal by -7 ns and the span by +18 ns between the supplies
 (0.04 and 0.1 % FS), so the rest of the supply row's figure comes from the current amplifier,
 the comparator and the glue. Before the dummy, the asymmetry moved by 43 ns at slow.
+
+## Revision 2: pins and range, partial (`make pins`, `make range`)
+
+Run on 2026-12-23 at tt only, on ca revision 2 with the extracted core and Gear integration, at
+the lowest priority beside CI's run; each was cut off by its 60-minute limit, so only the cases
+below were written. Widths are every whole pulse of the ten-period run, in us.
+
+| run | case | widths (us) | result |
+|---|---|---|---|
+| pins | dC = 0, INX 1 pF, INR 1 pF | 6.760, 5.668, 5.197, 4.956, 9.644, 6.948, 5.721, 5.197, 4.961, 4.875 | a false equalising pulse in period 5, not settled |
+| pins | dC = 0, both 0 pF | 6.757, 5.673, 5.195, 4.956, 4.859, 4.833, 4.797, 4.793, 4.788, 4.778 | not settled (12 ns) |
+| pins | dC = 0, both 5 pF | 6.778, 9.650, 6.901, 5.716, 5.217, 4.981, 4.855, 4.812, 4.795, 4.784 | false equalising pulse, not settled |
+| pins | dC = 0, INX 0, INR 5 pF | 6.746, 5.605, 5.087, 4.861, 4.766, 4.761, 4.720, 4.697, 4.682, 9.557 | false equalising pulse in period 10 |
+| pins | dC = 0, INX 5, INR 0 pF | 6.794, 5.740, 5.275, 5.057, 4.968, 4.920, 4.908, 4.907, 4.899, 4.897 | settled at 4.898 us |
+| range | OT 0, GT 0, dC 0 | 2.445, 1.552, 1.033, 0.761, 0.632, 8.746, 4.480, 2.436, 1.439, 0.959 | not clean |
+| range | OT 0, GT 0, dC 0.29 pF | 16.019 ... 19.856, 19.858 | clean, 19.857 us |
+| range | OT 0, GT 15, dC 0 | 1.376, 0.852, 0.658, 0.525, 7.328, 7.322, 3.136, 1.499, 0.857, 0.600 | not clean |
+| range | OT 0, GT 15, dC 0.29 pF | 12.246 ... 15.937, 12.645 | EQ rose twice, not clean |
+| range | OT 31, GT 0, dC 0 | 11.574 ... 8.820, 8.819, 8.813 | not settled (16.5 ns) |
+
+The pin cases that settle agree within 0.12 us, but most runs are spoilt by false equalising
+pulses (doc/failures.md, "Integration of revision 2", and signoff/pending, glue-flop), so neither
+run gives the pin or range figures yet. The OT = 31 cases with GT 0 and 15 at full scale and the
+OT = 31, GT = 15 case at dC = 0 were not reached.
