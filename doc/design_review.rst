@@ -188,3 +188,17 @@ The review of revision 2 found the cases in the following table.
      - medium
      - h about 2 mV or return sources matched within 0.2 %; td taken at the A slope
      - own row narrow_clean; ``benches/own/vlag.sp``
+
+5. State after the first run of revision 2
+==========================================
+
+The run of ``make test`` on 2026-12-23 (the README's results table; extracted ca_core, other
+blocks schematic) shows the following. F1, R13 and R17 hold: the core's offset spans -1.9 to
++1.8 % FS over 40 seeds at slow, and the drift after a trim at 27 C stays within 0.87 % FS. In the
+whole-circuit offset bench one seed of 40 gives 30.1 % FS, not yet explained. R12 holds at tt and
+fast, where the narrowest width (0.48 and 0.69 us) is one clean pulse a period, but not at slow.
+F3 holds for stability (input loop 77.6 to 80.8 deg) but not for settling at fast (11.7 us against
+10). R6 and R18 remain open: the common-mode loop has 49.9 to 57.3 deg at vd = 0. R15 remains open:
+jitter is 0.515 % FS at fast. F4 is enforced by the measurement, and it voids the nl, temperature,
+supply and power runs at tt and slow, because the clip detector's flops fire false equalising
+pulses there. Each open case is a row of signoff/pending.
