@@ -275,3 +275,24 @@ The pin cases that settle agree within 0.12 us, but most runs are spoilt by fals
 pulses (doc/failures.md, "Integration of revision 2", and signoff/pending, glue-flop), so neither
 run gives the pin or range figures yet. The OT = 31 cases with GT 0 and 15 at full scale and the
 OT = 31, GT = 15 case at dC = 0 were not reached.
+
+## Pressure step (`make step`)
+
+The whole circuit at tt (extracted ca_core, other blocks schematic, Gear integration), 100 periods
+through the clamped-plate sensor model: 0.4 atm, a step to 1.2 atm at period 30 and back at period
+65, each edge 20 us long. Run on 2026-12-23. Every whole pulse, in us, by period:
+
+| periods | widths (us) |
+|---|---|
+| 1 to 13 (0.4 atm, from the start state) | 7.637, 6.725, 6.237, 6.021, 5.937, 5.900, 5.934, 5.888, 5.875, 5.894, 5.869, 5.868, 5.860 |
+| 14 to 30 | 9.961, 7.616, 6.607, 6.179, 6.000, 5.921, 5.886, 5.873, 5.859, 5.858, 9.961, 7.604, 6.599, 6.238, 9.961, 7.608, 6.603 |
+| 31 to 44 (1.2 atm from period 31) | 7.796, 9.314, 9.897, 10.134, 10.222, 10.258, 10.274, 11.326, 10.698, 10.448, 10.355, 10.646, 10.427, 10.338 |
+| 45 to 65 | 11.323, 10.708, 10.457, 10.356, 10.307, 10.296, 10.293, 10.279, 11.324, 10.749, 10.477, 10.357, 10.314, 10.297, 11.332, 10.705, 10.494, 10.361, 10.318, 10.296, 10.333 |
+| 66 to 100 (0.4 atm from period 66) | 8.548, 6.998, 6.353, 6.074, 5.945, 5.901, 5.880, 5.862, 5.862, 5.868, then 5.856 to 5.918 |
+
+The loop tracks the step both ways: the width comes within 1 % FS (0.175 us) of its new level in
+four to five periods, and settles at 5.86 us at 0.4 atm and about 10.29 us at 1.2 atm, against
+5.89 and 10.4 us from the pedestal measured at tt (4.80 us) and the nominal span. Seven times in
+the run a width jumps by 1 to 4 us in one period (9.961 us at 0.4 atm, 11.32 us at 1.2 atm) and
+decays back over about five periods: the false equalising pulses of the clip detector
+(signoff/pending, glue-flop). No jump occurred in periods 66 to 100.
