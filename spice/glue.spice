@@ -35,23 +35,35 @@ XPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.2
 XN A C B VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XP A CB B VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends glue_tg
+* clocked inverter, drives Y with /A while EN = 1 (ENB = 0); stacked devices, so a keeper of
+* this kind is about half as strong as a minimum inverter and still far stronger than a leak
+.subckt glue_cinv A Y EN ENB VDD VSS
+XP1 PM A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP2 Y ENB PM VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN2 Y EN NM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN1 NM A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends glue_cinv
 * static master-slave flop, takes D at the rising edge of C; QO = D sampled
-* C is squared by two inverters first, because CKB's edge is slow at slow corner. The slave's
-* input gate opens on C1, one inverter ahead of CN, so that it is shut before the master opens at
-* the falling edge. (With both on CN and CP, D raced through flop L at the CK rise at slow.)
+* Two non-overlapping phases are made locally from C by a cross-coupled NOR pair: P1 (master
+* open) only while C is low, P2 (slave open) only while C is high, with both shut for about
+* three gate delays between them, so D can never race through at either edge however slow C's
+* edge is. Each latch holds its node with a clocked inverter that is off while its input gate
+* is on, so the keeper can be as strong as a logic gate without a fight at the capture.
 .subckt glue_dff D C QO VDD VSS
-XB0 C C0 VDD VSS glue_inv
-XB3 C0 C1 VDD VSS glue_inv
-XB1 C1 CN VDD VSS glue_inv
-XB2 CN CP VDD VSS glue_inv
-XT1 D M1 CN CP VDD VSS glue_tg
+XB0 C C0 VDD VSS glue_inv  ; /C, squares CKB's slow edge at slow corner
+XB1 C0 C1 VDD VSS glue_inv  ; C
+XN1 C1 P2D P1 VDD VSS glue_nor2  ; P1 = /C and slave shut
+XN2 C0 P1D P2 VDD VSS glue_nor2  ; P2 = C and master shut
+XD1 P1 P1X VDD VSS glue_inv  ; P1B, also the first of two delays for the non-overlap
+XD2 P1X P1D VDD VSS glue_inv
+XD3 P2 P2X VDD VSS glue_inv  ; P2B
+XD4 P2X P2D VDD VSS glue_inv
+XT1 D M1 P1 P1X VDD VSS glue_tg  ; master input, open while C is low
 XI1 M1 M2 VDD VSS glue_inv
-XI2 M2 M3 VDD VSS glue_inv wn=0.42 wp=0.42 l=1
-XT2 M3 M1 CP CN VDD VSS glue_tg
-XT3 M2 S1 C1 CN VDD VSS glue_tg
-XI3 S1 QO VDD VSS glue_inv
-XI4 QO S3 VDD VSS glue_inv wn=0.42 wp=0.42 l=1
-XT4 S3 S1 CN CP VDD VSS glue_tg
+XK1 M2 M1 P1X P1 VDD VSS glue_cinv  ; master keeper, on while the input gate is shut
+XT2 M2 S1 P2 P2X VDD VSS glue_tg  ; slave input, open while C is high
+XI2 S1 QO VDD VSS glue_inv
+XK2 QO S1 P2X P2 VDD VSS glue_cinv  ; slave keeper
 .ends glue_dff
 
 * ---- clock, test ----
@@ -94,7 +106,9 @@ XXN16 XS15 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 p
 XCX X VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31  ; about 2 pF
 XIX X XD VDD VSS glue_inv wn=0.42 wp=0.84 l=1  ; slow input, L = 1 limits its crowbar current
 XIX2 XD XDN VDD VSS glue_inv  ; /XD
-XNP CKI XDN PB VDD VSS glue_nand2  ; PB = /(CK and /XD)
+XDP1 CKI CKP1 VDD VSS glue_inv l=1  ; P starts about 15 gate delays after CK rises, once flop H
+XDP2 CKP1 CKP VDD VSS glue_inv l=1  ; has taken Q (about 10), so EQ has no glitch from last period's flag
+XNP CKP XDN PB VDD VSS glue_nand2  ; PB = /(CK and /XD)
 
 * ---- clip detector ----
 XFH Q CKI H VDD VSS glue_dff  ; H = Q at the CK rise: clipped at T/2
