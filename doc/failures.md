@@ -318,3 +318,20 @@ Figures from `signoff sim` of benches/noise.sp with the extracted ca_core, at tt
   first keepers and Gear integration for every simulation of the project (signoff's [spice]
   options). Open: a flop whose feedback gate opens only after its input gate has closed, so the
   keepers can be strong, and a check of the whole circuit with a smaller largest time step.
+- **The simulator let the clip detector's latches jump.** Reading the glue bench's nodes step by
+  step showed flop H's master and slave flip together in one 0.6 ns step during a CK edge, with
+  the master's input gate shut and its keeper on. No device drives such a jump. ngspice's
+  truncation-error control weighs each step's charge against CHGTOL (1e-14 C by default), and a
+  latch node of a few fF swings under 1e-14 C, so a step in which Newton lands on the latch's
+  other stable state is never rejected. With chgtol = 1e-16 the glue bench still failed, with
+  1e-17 it passed at tt, slow and fast. Fix: chgtol = 1e-17 beside Gear in both configurations'
+  [spice] options.
+- **Flops rebuilt.** The flops now make two non-overlapping phases from their clock with a
+  cross-coupled NOR pair, and hold each latch with a clocked inverter that is off while its input
+  gate is on, so the keepers are as strong as a logic gate and nothing races at either edge. The
+  slave now opens about six gate delays after the CK rise, later than the one-shot started, so a
+  flag left from the last period gave EQ a glitch of a few ns at each CK rise (glue bench: EQ at
+  150 and 200 us). Fix: the one-shot's clock passes two L = 1 inverters first, so P starts after
+  flop H has taken Q. Glue bench at tt, slow and fast: EQ at 150 and 250 us only, 20 ns of extra
+  EQ at most. The start state sets both masters too, since a master left to the operating point
+  flagged a clip in the first period (first width 6.78 us against 4.78 us settled, tt, dC = 0).
