@@ -3,9 +3,9 @@
 * ------------------------------------------------------------------------------------------------
 
 * OUT = NOR(/Q, CK) takes CK and Q into one gate, so it has no hazard at the CK edges.
-* Flop H takes Q at each CK rise (the pulse was clipped at T/2) and flop L takes /Q at each CK fall
-* (no pulse in that period). While either holds, EQ shorts CI for the one-shot P after the next CK
-* rise. P ends about 8.5 us into phase A at tt (6.9 to 10.9 us over the corners), so that the rest
+* Flop H takes Q at each CK rise (the pulse was clipped at T/2). Latch S is set by OUT and cleared
+* while CK is high, and flop L takes /S at each CK rise (no pulse in the phase B just ended). While
+* either flag holds, EQ shorts CI for the one-shot P after that CK rise. P ends about 8.5 us into phase A at tt (6.9 to 10.9 us over the corners), so that the rest
 * of phase A brings vd near the level a mid-range width needs at the CK fall. The first pulse
 * after a range fault then starts close to balance instead of about 6 us long. EQ must release
 * well before the CK fall, or Q stays low and L flags again.
@@ -106,13 +106,19 @@ XXN16 XS15 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 p
 XCX X VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31  ; about 2 pF
 XIX X XD VDD VSS glue_inv wn=0.42 wp=0.84 l=1  ; slow input, L = 1 limits its crowbar current
 XIX2 XD XDN VDD VSS glue_inv  ; /XD
-XDP1 CKI CKP1 VDD VSS glue_inv l=1  ; P starts about 15 gate delays after CK rises, once flop H
-XDP2 CKP1 CKP VDD VSS glue_inv l=1  ; has taken Q (about 10), so EQ has no glitch from last period's flag
+XDP1 CKI CKP1 VDD VSS glue_inv l=1  ; P starts about 15 gate delays after CK rises, once flops H
+XDP2 CKP1 CKP VDD VSS glue_inv l=1  ; and L have taken theirs (about 10), so EQ has no glitch
 XNP CKP XDN PB VDD VSS glue_nand2  ; PB = /(CK and /XD)
 
 * ---- clip detector ----
 XFH Q CKI H VDD VSS glue_dff  ; H = Q at the CK rise: clipped at T/2
-XFL QB CKB L VDD VSS glue_dff  ; L = /Q at the CK fall: no pulse
+
+* Flop L once took /Q at the CK fall, and flagged the narrowest pulses at slow, whose Q rises a few
+* 10 ns after the CK fall because vd still climbs there. It now looks back over the whole phase B.
+* S is cleared by the delayed CKP, so flop L has taken /S before the clear arrives.
+XNS1 CKP SB S VDD VSS glue_nor2  ; S: a pulse was seen in this phase B
+XNS2 OUTC S SB VDD VSS glue_nor2
+XFL SB CKI L VDD VSS glue_dff  ; L = no pulse in the phase B that ends at this CK rise
 XNHL H L HLB VDD VSS glue_nor2
 XIHL HLB HL VDD VSS glue_inv
 XIP PB P VDD VSS glue_inv

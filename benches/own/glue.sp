@@ -7,7 +7,7 @@
 *  periods 5, 6: normal                                        -> no EQ at 300, 350 us
 *  period 7: Q rises 10 ns before the CK fall and falls 0.5 us after it (narrowest width)
 *  period 8: Q falls 10 ns before the CK rise at 450 us (widest width before the clip)
-*  period 9: normal                                            -> no EQ at 400, 450, 500 us
+*  period 9: Q rises 50 ns after the CK fall (the narrowest width at slow) -> no EQ at 400, 450, 500 us
 * Loads: OUT 100 fF (pin) ; SIM, SIMB, CKB, EQ, EQB 20 fF each (ca's switch gates); TESTB 10 fF.
 .param vdd=1.8
 .options num_threads=1
@@ -22,7 +22,7 @@ Vq q0 0 pwl(0 0 15u 0 15.005u {vdd} 35u {vdd} 35.005u 0
 + 315u 0 315.005u {vdd} 335u {vdd} 335.005u 0
 + 374.985u 0 374.99u {vdd} 375.5u {vdd} 375.505u 0
 + 415u 0 415.005u {vdd} 449.985u {vdd} 449.99u 0
-+ 465u 0 465.005u {vdd} 485u {vdd} 485.005u 0)
++ 475.05u 0 475.055u {vdd} 485u {vdd} 485.005u 0)
 Rq q0 q 1k
 Vt t0 0 pwl(0 0 100u 0 100.005u {vdd} 200u {vdd} 200.005u 0)
 Rt t0 test 1k
