@@ -73,7 +73,7 @@ stmux:
 slopes:
 	$(SIM) slopes --corner tt
 pins:
-	$(SIM) pins --corner $(CORNERS)
+	$(SIM) pins --corner $(CORNERS) --at pcase=0,1,2,3,4,5,6,7,8,9 -j 4
 step:
 	$(SIM) step --corner tt
 seqcosim: cosim
@@ -90,7 +90,7 @@ clean:
 # Clean pulses over the width range (results recorded in doc/own-runs.md).
 .PHONY: range narrow vlag
 range:
-	$(SIM) range --corner $(CORNERS) -j 2
+	$(SIM) range --corner $(CORNERS) --at rcase=0,1,2,3,4,5,6,7 -j 4
 narrow:
 	$(SIM) narrow --corner $(CORNERS) -j 2
 vlag:

@@ -32,13 +32,15 @@
 * -168 mV at dC = 0 and -31 mV at full scale). The linear term is fitted to the first width of
 * the nl run at tt: with 0 and -17 mV the first pulse came out 2.0 us long at dC = 0, 1.1 us at
 * 0.0725 pF and right at 0.145 pF, and the loop still drifted 14 ns over the last periods. With
-* -29 and +41 mV the first width at dC = 0 is 4.77 us against 4.78 settled. Fit again when the
-* current amplifier changes. vd must start below VL: above VH, Q starts high, flop H flags a
+* -29 and +41 mV the first width at dC = 0 is 4.77 us against 4.78 settled. The term fades out
+* below 5 us, because a narrow pulse needs vd above VH at the first CK fall: started 15 mV too
+* low, the narrowest case at slow lost its first pulse, flagged a range fault and took eight
+* periods to come back. Fit again when the current amplifier changes. vd must start below VL: above VH, Q starts high, flop H flags a
 * clipped pulse at the first CK rise, and EQ empties CI.
 .param ic_first_0  = -29m
 .param ic_first_fs = 41m
 .param ic_vd = {min(ic_vl - 0.5 * (ic_di - ic_im - dcx * 0.6 / 25u) * max(25u - ic_tau, 0) / ic_ci
-+ + ic_first_0 + ic_first_fs * dcx / 0.29p, ic_vl - 1m)}
++ + (ic_first_0 + ic_first_fs * dcx / 0.29p) * min(ic_tau / 5u, 1), ic_vl - 1m)}
 
 .ic v(xdut.xramp.vh)={ic_vh} v(xdut.xramp.vh1)={ic_vh} v(xdut.xramp.vr)={ic_vr}
 .ic v(xdut.outp)={ic_cm + ic_vd / 2} v(xdut.outn)={ic_cm - ic_vd / 2}

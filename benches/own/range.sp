@@ -3,34 +3,23 @@
 * range.sp  width range over OT, GT and dC
 * ------------------------------------------------------------------------------------------------
 
-* Whole circuit as transistors, OT 0 and 31, GT 0 and 15, dC 0 and 0.29 pF, settle_periods each from
-* the start state of those codes. The post prints, for each case, whether the last four periods
-* held one clean pulse each, and the settled width.
-.param vdd  = 1.8
-.param vsup = {vdd}
-.param dcx  = 0
-.param ot   = 16
-.param gt   = 8
+* Whole circuit as transistors. rcase 0 to 7 picks OT 0 or 31, GT 0 or 15 and dC 0 or 0.29 pF
+* (bits 2, 1, 0), so that make range runs the eight cases side by side. Each runs settle_periods
+* from the start state of its codes. The post prints whether the last four periods held one clean
+* pulse each, and the settled width.
+.param vdd   = 1.8
+.param vsup  = {vdd}
+.param rcase = 0
+.param ot    = {31 * floor(rcase / 4)}
+.param gt    = {15 * (floor(rcase / 2) - 2 * floor(rcase / 4))}
+.param dcx   = {0.29p * (rcase - 2 * floor(rcase / 2))}
 .include coded.inc
 
 .control
 set wr_singlescale
 set wr_vecnames
-foreach o 0 31
-  foreach g 0 15
-    foreach d 0 1
-      let dv = $d * 0.29e-12
-      set dvs = "$&dv"
-      alterparam ot = $o
-      alterparam gt = $g
-      alterparam dcx = $dvs
-      reset
-      save v(out) v(ck) v(xdut.eq)
-      tran 20n $&tstop
-      wrdata range_ot{$o}_gt{$g}_fs{$d}.txt v(out) v(ck) v(xdut.eq)
-      destroy all
-    end
-  end
-end
+save v(out) v(ck) v(xdut.eq)
+tran 20n $&tstop
+wrdata range.txt v(out) v(ck) v(xdut.eq)
 .endc
 .end
