@@ -13,7 +13,10 @@
 .csparam pin_x = {pk == 0 ? 1p : (pk == 1 ? 1f : (pk == 2 ? 5p : (pk == 3 ? 1f : 5p)))}
 .csparam pin_r = {pk == 0 ? 1p : (pk == 1 ? 1f : (pk == 2 ? 5p : (pk == 3 ? 5p : 1f)))}
 
+.csparam pins_case = {pcase}
+
 .control
+echo "pins_case = $&pins_case"
 set wr_singlescale
 set wr_vecnames
 set cxs = "$&pin_x"

@@ -15,7 +15,10 @@
 .param dcx   = {0.29p * (rcase - 2 * floor(rcase / 2))}
 .include coded.inc
 
+.csparam range_case = {rcase}
+
 .control
+echo "range_case = $&range_case"
 set wr_singlescale
 set wr_vecnames
 save v(out) v(ck) v(xdut.eq)
