@@ -335,3 +335,20 @@ Figures from `signoff sim` of benches/noise.sp with the extracted ca_core, at tt
   flop H has taken Q. Glue bench at tt, slow and fast: EQ at 150 and 250 us only, 20 ns of extra
   EQ at most. The start state sets both masters too, since a master left to the operating point
   flagged a clip in the first period (first width 6.78 us against 4.78 us settled, tt, dC = 0).
+- **Flop L flagged a narrow pulse as missing.** At slow with OT = 0 (narrow bench) the settled
+  width is near 0.46 us, and in some periods Q rises 20 to 110 ns after the CK fall because vd
+  still climbs there. Flop L took /Q at the CK fall, read no pulse and fired EQ (at 400 us in the
+  run). Fix: latch S is set by OUT during phase B and flop L takes /S at the CK rise, so it flags
+  only a phase B without any pulse. The glue bench's ninth period now has Q rising 50 ns after the
+  CK fall, and EQ stays low there at every corner.
+- **The refitted start lost the first pulse at OT = 0.** The -29 mV term that makes the first
+  width right at dC = 0 and OT = 16 started the narrowest case at slow 15 mV too low, so vd was
+  still under VH at the first CK fall, flop L flagged, and the run spent eight periods recovering.
+  Fix: the term fades out linearly below a width of 5 us.
+- **The narrowest width at slow alternates.** With EQ silent, the narrow bench at slow still does
+  not settle: 0.53, 0.41, 0.56, 0.45, 0.53, 0.36, 0.56 us, the short ones starting 43 to 111 ns
+  after the CK fall. Where Q rises after the CK fall, the width falls faster than vd at the CK
+  fall does, so the loop's gain per period exceeds two and it cycles with period 2. The clean-pulse
+  inequality holds at 0.5 us, but OT = 0 gives about 0.46 us at slow because the pedestal there
+  is 4.69 us. Open: the pedestal's spread over the corners (4.69, 4.78, 5.23 us at slow, tt,
+  fast) is being narrowed, which raises the narrowest width at slow.
