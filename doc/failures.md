@@ -318,3 +318,66 @@ Figures from `signoff sim` of benches/noise.sp with the extracted ca_core, at tt
   first keepers and Gear integration for every simulation of the project (signoff's [spice]
   options). Open: a flop whose feedback gate opens only after its input gate has closed, so the
   keepers can be strong, and a check of the whole circuit with a smaller largest time step.
+
+## Jitter, third attempt
+
+Figures from `signoff sim` runs of 2026-12-23: the noise bench on the extracted ca_core, the
+input and pins_in benches on the schematic ca_in, and the core bench on the extracted ca_core
+with 40 seeds at slow. The shares below come from a per-device .noise summary of the noise
+bench's own deck at fast (state A, CI current at 4 kHz, summing node from 10 kHz to 10 MHz).
+
+- **The inputs' bias is a third of the jitter at fast, not most of it.** Before this attempt the
+  fast corner read 90.1 ns rms (0.515 % FS, 8114 ns2). Every device current that reaches an
+  output counts once input-referred, so the output sinks and mirror units weigh as much as the
+  inputs' sinks and returns. The split is given in the table below.
+
+  | term | ns2 at fast | share |
+  |---|---|---|
+  | input bias sinks XIS (224 nA each at fast) | 1750 | 22 % |
+  | return sources XIR (160 nA each) | 840 | 10 % |
+  | output sinks XMS | 1730 | 21 % |
+  | mirror units XMP | 1310 | 16 % |
+  | IM path (mdac, pdac) | 430 | 5 % |
+  | summing nodes (sigma_en, 145 uV): booster 70 %, common-gate device 15 %, VBP line 9 % | 1945 | 24 % |
+  | comparator | 22 | 0.3 % |
+
+  The 0.4 % aim is 4900 ns2. With the sinks and returns silent the fast corner would still read
+  74 ns (0.42 % FS), so the aim cannot be reached through the inputs' bias alone. Both are
+  already bound by headroom at fast: S sits at 0.47 V with the sink at the edge of saturation,
+  the return source has 0.61 V under VDD, and IB_CA is 135 nA there against 100 nA at tt, so
+  both carry 28 % more than at tt. Less current costs gm_cg, which sets the pin's pole with 5 pF.
+- **Booster at three units, compensation scaled by three.** XBL W 3 (37.5 nA at tt), XBI W 3,
+  XCC 1.53 pF: sigma_en fell from 44.1 to 31.6 ns and the fast corner to 0.480 % FS. The loop's
+  crossing fell to 58 kHz at tt (1 pF), and the own pins_in settling at tt rose from 4.67 and
+  9.03 us to 5.31 and 10.20 us at 0 and 5 pF. Not kept.
+- **XBI at W 3 moved S.** With XCC at 1.28 pF the crossings came back, but S fell by 22 mV at
+  fast (a W 1 device has the higher threshold), which takes headroom from the sink, and the
+  5 pF settling at fast read 14.93 us. XBI at W 2 keeps S at 0.47 V.
+- **Kept: booster at three units, XBI W 2 / L 10, XCC 1.21 pF.** The results per corner are
+  given in the table below. DRC, LVS and extraction of ca_core pass (signoff run
+  signoff/ca_core.toml --only drc,lvs,pex,lef,lock), at 630.9 x 635.6 um.
+
+  | figure | slow | tt | fast |
+  |---|---|---|---|
+  | jitter, % FS (before) | 0.402 (0.418) | 0.452 (0.473) | 0.489 (0.515) |
+  | sigma_ca, ns (before) | 65.4 (65.9) | 72.6 (73.1) | 77.9 (78.4) |
+  | sigma_en, ns (before) | 25.5 (31.4) | 30.9 (38.4) | 35.0 (44.1) |
+  | jitter with 5 pF pins, % FS (before) | 0.593 (0.700) | 0.699 (0.840) | 0.788 (0.962) |
+  | input_stability, deg (before) | 80.3 (80.8) | 79.4 (79.5) | 78.1 (77.6) |
+  | pins_in 1 % settling at 0 pF, us (before) | 4.22 (4.39) | 4.64 (4.67) | 11.68 (11.70) |
+  | pins_in 1 % settling at 5 pF, us (before) | 7.81 (8.49) | 8.70 (9.03) | 14.73 (14.80) |
+  | core_offset over 40 seeds, % FS (before) | -1.49 to 1.44 (-1.95 to 1.79) | | |
+
+  The jitter row now holds its 0.5 % limit at every corner, and the 0.4 % aim is still missed
+  at every corner. The CI current noise (sigma_ca) is nearly unchanged, and reaching the aim
+  needs less noise from the output sinks and mirror units. The output sinks run near 0.1 V of
+  overdrive as one W 2 / L 60 device (the CMFB diode equals one sink), and the mirror units
+  near 0.2 V. Both are outside the inputs' bias, so this attempt leaves them as they are.
+- **The pins_in figure at fast is mostly its bench's.** benches/input.sp and
+  benches/own/pins_in.sp bias the inputs from fixed 100 nA and 12.5 nA bench sources, while
+  IB_CA is 72, 100 and 135 nA at slow, tt and fast. Their drain load is four W 6 / L 18 devices
+  in series, where the core's diode is one W 3 / L 18 unit, so at fast the drain sits at 1.52 V
+  against 1.37 to 1.40 V in the core, and the return source is in triode in the bench only. A
+  scratch copy of pins_in at fast with 135 nA and 16.9 nA bias, a W 3 unit diode and a W 3
+  output unit (not committed) settled in 2.96 and 10.50 us at 0 and 5 pF before this attempt,
+  and 3.00 and 10.46 us with the booster kept here.
