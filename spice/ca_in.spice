@@ -30,15 +30,16 @@ XIR5 ir4 VBR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.8 l=17 ad=0.52 as=0.52 pd=4
 * common-gate device, weak inversion for the most gm per nA
 XCG  D   GI  S   VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* booster, three VBP units (37.5 nA at tt)
+* booster, five VBP units (62.5 nA at tt)
 * Its voltage noise moves charge C_S v_n through the pin at each CK edge, and MODn commutates
-* that charge. Three units rather than one cut this term of the jitter from 44 to 35 ns rms at
+* that charge. Five units rather than one cut this term of the jitter from 44 to 32 ns rms at
 * fast. Its Vgs sets S at 0.52 V at tt, 0.58 V at slow (0.16 V under the drains) and 0.47 V at
-* fast, where the sink is at the edge of saturation. W 3 would lower S by 20 mV at fast.
-XBI  GO  S   VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XBL  GO  VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* fast, where the sink is at the edge of saturation. W 3 holds S there, as a wider device has
+* the lower threshold.
+XBI  GO  S   VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=10 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XBL  GO  VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* dominant pole at GO, 1.21 pF, scaled with the booster's gm: the loop crosses near 70 kHz at
+* dominant pole at GO, 1.78 pF, scaled with the booster's gm: the loop crosses near 75 kHz at
 * tt, below the pin's pole gm_cg / C_S (about 150 kHz with 5 pF on the pin)
-XCC  GO  VSS sky130_fd_pr__cap_mim_m3_1 w=24.6 l=24.6
+XCC  GO  VSS sky130_fd_pr__cap_mim_m3_1 w=29.8 l=29.8
 .ends ca_in

@@ -345,7 +345,7 @@ bench's own deck at fast (state A, CI current at 4 kHz, summing node from 10 kHz
   74 ns (0.42 % FS), so the aim cannot be reached through the inputs' bias alone. Both are
   already bound by headroom at fast: S sits at 0.47 V with the sink at the edge of saturation,
   the return source has 0.61 V under VDD, and IB_CA is 135 nA there against 100 nA at tt, so
-  both carry 28 % more than at tt. Less current costs gm_cg, which sets the pin's pole with 5 pF.
+  both carry about 30 % more than at tt. Less current costs gm_cg, which sets the pin's pole with 5 pF.
 - **Booster at three units, compensation scaled by three.** XBL W 3 (37.5 nA at tt), XBI W 3,
   XCC 1.53 pF: sigma_en fell from 44.1 to 31.6 ns and the fast corner to 0.480 % FS. The loop's
   crossing fell to 58 kHz at tt (1 pF), and the own pins_in settling at tt rose from 4.67 and
@@ -353,26 +353,46 @@ bench's own deck at fast (state A, CI current at 4 kHz, summing node from 10 kHz
 - **XBI at W 3 moved S.** With XCC at 1.28 pF the crossings came back, but S fell by 22 mV at
   fast (a W 1 device has the higher threshold), which takes headroom from the sink, and the
   5 pF settling at fast read 14.93 us. XBI at W 2 keeps S at 0.47 V.
-- **Kept: booster at three units, XBI W 2 / L 10, XCC 1.21 pF.** The results per corner are
-  given in the table below. DRC, LVS and extraction of ca_core pass (signoff run
-  signoff/ca_core.toml --only drc,lvs,pex,lef,lock), at 630.9 x 635.6 um.
+- **Booster at three units, XBI W 2 / L 10, XCC 1.21 pF.** This held every input figure at or
+  below its value before, and gave 0.489, 0.452 and 0.402 % FS at fast, tt and slow
+  (sigma_en 35.0 ns at fast). The core bench gave -1.49 to 1.44 % FS over the 40 seeds.
+  Replaced by five units.
+- **Less bias in the inputs, not kept.** Sinks at W 1.2 and returns at W 1.15 (about 130 and
+  80 nA at tt, Is unchanged) with the three-unit booster cut sigma_ca at fast from 77.9 to
+  72.0 ns (0.458 % FS), and the return source came out of triode in pins_in (3.9 us at 0 pF
+  at fast). The pin's
+  pole fell with gm_cg, though, so the margin at 5 pF fell to 57 to 61 deg and the 5 pF
+  settling rose to 16.1, 13.5 and 11.4 us at fast, tt and slow. With XCC at 1.57 pF the margin
+  came back (62 to 65 deg), but the settling at 5 pF stayed at 16.8, 11.3 and 10.0 us.
+- **Output sinks at a larger overdrive, scratch only.** Sinks XMS at W 0.84 and the CMFB diode
+  units at W 0.42 (ca.spice and cmfb.spice, outside this attempt's files, not committed) cut
+  sigma_ca at fast by 2.3 ns (0.477 % FS), moved the output common mode up by 27 mV, and left
+  the cmfb bench without an operating point at slow.
+- **Kept: booster at five units, XBI W 3 / L 10, XCC 1.78 pF.** The results per corner are
+  given in the table below. DRC, LVS, extraction and the planted fault of ca_core pass (signoff
+  run signoff/ca_core.toml --only drc,lvs,pex,lef,lock, then --only faults), at 630.9 x
+  643.8 um.
 
   | figure | slow | tt | fast |
   |---|---|---|---|
-  | jitter, % FS (before) | 0.402 (0.418) | 0.452 (0.473) | 0.489 (0.515) |
-  | sigma_ca, ns (before) | 65.4 (65.9) | 72.6 (73.1) | 77.9 (78.4) |
-  | sigma_en, ns (before) | 25.5 (31.4) | 30.9 (38.4) | 35.0 (44.1) |
-  | jitter with 5 pF pins, % FS (before) | 0.593 (0.700) | 0.699 (0.840) | 0.788 (0.962) |
-  | input_stability, deg (before) | 80.3 (80.8) | 79.4 (79.5) | 78.1 (77.6) |
-  | pins_in 1 % settling at 0 pF, us (before) | 4.22 (4.39) | 4.64 (4.67) | 11.68 (11.70) |
-  | pins_in 1 % settling at 5 pF, us (before) | 7.81 (8.49) | 8.70 (9.03) | 14.73 (14.80) |
-  | core_offset over 40 seeds, % FS (before) | -1.49 to 1.44 (-1.95 to 1.79) | | |
+  | jitter, % FS (before) | 0.398 (0.418) | 0.446 (0.473) | 0.481 (0.515) |
+  | sigma_ca, ns (before) | 65.3 (65.9) | 72.5 (73.1) | 77.7 (78.4) |
+  | sigma_en, ns (before) | 23.7 (31.4) | 28.4 (38.4) | 31.8 (44.1) |
+  | jitter with 5 pF pins, % FS (before) | 0.563 (0.700) | 0.654 (0.840) | 0.730 (0.962) |
+  | input_stability, deg (before) | 79.3 (80.8) | 78.7 (79.5) | 77.6 (77.6) |
+  | pins_in 1 % settling at 0 pF, us (before) | 4.12 (4.39) | 4.63 (4.67) | 11.69 (11.70) |
+  | pins_in 1 % settling at 5 pF, us (before) | 7.28 (8.49) | 8.36 (9.03) | 14.64 (14.80) |
+  | core_offset over 40 seeds, % FS (before) | -1.94 to 2.13 (-1.95 to 1.79) | | |
 
-  The jitter row now holds its 0.5 % limit at every corner, and the 0.4 % aim is still missed
-  at every corner. The CI current noise (sigma_ca) is nearly unchanged, and reaching the aim
-  needs less noise from the output sinks and mirror units. The output sinks run near 0.1 V of
-  overdrive as one W 2 / L 60 device (the CMFB diode equals one sink), and the mirror units
-  near 0.2 V. Both are outside the inputs' bias, so this attempt leaves them as they are.
+  The jitter row now holds its 0.5 % limit at every corner and the 0.4 % aim at slow only. The
+  CI current noise (sigma_ca) is nearly unchanged, and reaching the aim at tt and fast needs
+  less noise from the output sinks and mirror units as well as from the inputs. The output
+  sinks run near 0.1 V of overdrive as one W 2 / L 60 device (the CMFB diode equals one sink),
+  and the mirror units near 0.2 V. The booster costs 0.18 uW more at tt.
+
+  The core bench's sigma is 0.84 % FS as before. Its seeds' values do not carry over from one
+  layout to the next (the three runs of this attempt share no pattern seed by seed), so the
+  largest of 40 moves between about 1.4 and 2.1 % FS for an unchanged spread.
 - **The pins_in figure at fast is mostly its bench's.** benches/input.sp and
   benches/own/pins_in.sp bias the inputs from fixed 100 nA and 12.5 nA bench sources, while
   IB_CA is 72, 100 and 135 nA at slow, tt and fast. Their drain load is four W 6 / L 18 devices
@@ -380,4 +400,4 @@ bench's own deck at fast (state A, CI current at 4 kHz, summing node from 10 kHz
   against 1.37 to 1.40 V in the core, and the return source is in triode in the bench only. A
   scratch copy of pins_in at fast with 135 nA and 16.9 nA bias, a W 3 unit diode and a W 3
   output unit (not committed) settled in 2.96 and 10.50 us at 0 and 5 pF before this attempt,
-  and 3.00 and 10.46 us with the booster kept here.
+  and 3.04 and 10.45 us with the booster kept here.
