@@ -345,7 +345,8 @@ bench's own deck at fast (state A, CI current at 4 kHz, summing node from 10 kHz
   74 ns (0.42 % FS), so the aim cannot be reached through the inputs' bias alone. Both are
   already bound by headroom at fast: S sits at 0.47 V with the sink at the edge of saturation,
   the return source has 0.61 V under VDD, and IB_CA is 135 nA there against 100 nA at tt, so
-  both carry about 30 % more than at tt. Less current costs gm_cg, which sets the pin's pole with 5 pF.
+  both carry about 30 % more than at tt. Less current costs gm_cg, which sets the pin's pole
+  with 5 pF.
 - **Booster at three units, compensation scaled by three.** XBL W 3 (37.5 nA at tt), XBI W 3,
   XCC 1.53 pF: sigma_en fell from 44.1 to 31.6 ns and the fast corner to 0.480 % FS. The loop's
   crossing fell to 58 kHz at tt (1 pF), and the own pins_in settling at tt rose from 4.67 and
