@@ -46,7 +46,8 @@
 .ic v(xdut.outp)={ic_cm + ic_vd / 2} v(xdut.outn)={ic_cm - ic_vd / 2}
 
 * ---- clip detector flops ----
-* Both flags start clear, as a part that has run a while holds them. Left to the operating point,
-* the flops can power up set and fire one equalising pulse that costs the run several periods.
-.ic v(xdut.xglue.xfh.m1)=0 v(xdut.xglue.xfl.m1)=0
+* Both flags start clear and S set, as a part that has run a while holds them. Left to the
+* operating point, the flops can power up set and fire one equalising pulse that costs the run
+* several periods.
+.ic v(xdut.xglue.xfh.m1)=0 v(xdut.xglue.xfl.m1)=0 v(xdut.xglue.s)={vsup}
 .ic v(xdut.xglue.xfh.s1)={vsup} v(xdut.xglue.xfl.s1)={vsup} v(xdut.xglue.h)=0 v(xdut.xglue.l)=0

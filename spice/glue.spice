@@ -64,6 +64,12 @@ XK1 M2 M1 P1X P1 VDD VSS glue_cinv  ; master keeper, on while the input gate is 
 XT2 M2 S1 P2 P2X VDD VSS glue_tg  ; slave input, open while C is high
 XI2 S1 QO VDD VSS glue_inv
 XK2 QO S1 P2X P2 VDD VSS glue_cinv  ; slave keeper
+
+* Without these, ngspice solved the step in which Q switched next to flop H with both its latches
+* in their other state, a false EQ 0.95 us after a CK rise (range bench, OT 31, GT 15, full scale,
+* tt). 18 fF on each input node holds the step's solution where the latch was.
+XCM1 M1 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCS1 S1 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 .ends glue_dff
 
 * ---- clock, test ----
@@ -106,8 +112,10 @@ XXN16 XS15 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 p
 XCX X VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31  ; about 2 pF
 XIX X XD VDD VSS glue_inv wn=0.42 wp=0.84 l=1  ; slow input, L = 1 limits its crowbar current
 XIX2 XD XDN VDD VSS glue_inv  ; /XD
-XDP1 CKI CKP1 VDD VSS glue_inv l=1  ; P starts about 15 gate delays after CK rises, once flops H
-XDP2 CKP1 CKP VDD VSS glue_inv l=1  ; and L have taken theirs (about 10), so EQ has no glitch
+* P starts after flops H and L have taken Q and /S, so EQ has no glitch from last period's flag.
+* With the 18 fF on their nodes the flops take about 3 ns at slow.
+XDP1 CKI CKP1 VDD VSS glue_inv l=2
+XDP2 CKP1 CKP VDD VSS glue_inv l=2
 XNP CKP XDN PB VDD VSS glue_nand2  ; PB = /(CK and /XD)
 
 * ---- clip detector ----
@@ -118,6 +126,7 @@ XFH Q CKI H VDD VSS glue_dff  ; H = Q at the CK rise: clipped at T/2
 * S is cleared by the delayed CKP, so flop L has taken /S before the clear arrives.
 XNS1 CKP SB S VDD VSS glue_nor2  ; S: a pulse was seen in this phase B
 XNS2 OUTC S SB VDD VSS glue_nor2
+XCS S VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3  ; held as the flops' nodes are
 XFL SB CKI L VDD VSS glue_dff  ; L = no pulse in the phase B that ends at this CK rise
 XNHL H L HLB VDD VSS glue_nor2
 XIHL HLB HL VDD VSS glue_inv

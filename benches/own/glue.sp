@@ -34,8 +34,8 @@ Cckb ckb 0 20f
 Ceq eq 0 20f
 Ceqb eqb 0 20f
 Ctb testb 0 10f
-* flops from a known state: H = 0, L = 0 (masters and slaves hold 0); X high
-.nodeset v(xg.xfh.m1)=0 v(xg.xfh.s1)={vdd} v(xg.h)=0 v(xg.xfl.m1)=0 v(xg.xfl.s1)={vdd} v(xg.l)=0 v(xg.x)={vdd}
+* flops from a known state: H = 0, L = 0 (masters and slaves hold 0), S set as after a pulse; X high
+.nodeset v(xg.xfh.m1)=0 v(xg.xfh.s1)={vdd} v(xg.h)=0 v(xg.xfl.m1)=0 v(xg.xfl.s1)={vdd} v(xg.l)=0 v(xg.x)={vdd} v(xg.s)={vdd}
 .control
 set num_threads=1
 tran 5n 520u 0 20n

@@ -353,6 +353,14 @@ Figures from `signoff sim` of benches/noise.sp with the extracted ca_core, at tt
   is 4.69 us. Open: the pedestal's spread over the corners (4.69, 4.78, 5.23 us at slow, tt,
   fast) is being narrowed, which raises the narrowest width at slow.
 
+- **The simulator still flipped flop H, as Q switched.** In the range bench at tt (OT 31, GT 15,
+  full scale) EQ rose 0.95 us after a CK rise in the eighth period: in the 8 ns step in which the
+  comparator began to trip, flop H's master and slave both came out in their other state, with
+  the master's input gate shut and Q still low, in spite of chgtol = 1e-17 and clocked keepers.
+  Fix: 18 fF MIM on each flop's latch input nodes and on S, which made the same run clean. The
+  flops then take about 3 ns at slow, so the one-shot's two delay inverters went to L = 2 (the
+  glue bench at slow showed a sub-ns EQ at 200 us with L = 1), and S starts set in every start
+  state, since the one-shot now starts after flop L has read S at a run's first CK rise.
 
 ## Jitter, third attempt
 
