@@ -437,3 +437,50 @@ bench's own deck at fast (state A, CI current at 4 kHz, summing node from 10 kHz
   scratch copy of pins_in at fast with 135 nA and 16.9 nA bias, a W 3 unit diode and a W 3
   output unit (not committed) settled in 2.96 and 10.50 us at 0 and 5 pF before this attempt,
   and 3.04 and 10.45 us with the booster kept here.
+
+## Input benches
+
+Figures from `signoff sim signoff/capwidth.toml input` and `signoff sim signoff/capwidth.toml
+pins_in` at slow, tt and fast, on the schematic ca_in, before and after the fix below.
+
+- **The input benches biased ca_in unlike the IP.** benches/input.sp and benches/own/pins_in.sp
+  fed VBS and VBR from fixed 100 nA bench sources and VBP from 12.5 nA, while IB_CA from the bias
+  cell is about 72, 100 and 135 nA at slow, tt and fast. Each drain was loaded by four W 6 / L 18
+  PMOS in series instead of a W 3 mirror unit through MODn, so at fast the drain sat at 1.52 V
+  against 1.39 V in ca, and the return source was in triode in the bench only. The 0 pF settling
+  of 11.69 us at fast came from that. Fix: both benches take IB_CA from the bias cell into a copy
+  of ca's whole Bias section, and load each drain with copies of MODn and of the mirror units
+  with their swap switches and cascodes, held at an output common mode of 0.67 V. input.sp holds
+  phase A (X onto DP, which also takes a 10 nA IM, and R onto DN), where the sensor's current
+  into X is largest. pins_in holds phase B, the state after its slope reversal (a CK fall), with
+  each input onto its own DN and no IM. In a scratch operating point of ca, cmfb and the bias
+  cell in phase A (not committed), the drains match the new input.sp within 0.1 mV (X at 1.091,
+  0.764 and 1.395 V at tt, slow and fast).
+
+  The figures before and after the fix are listed in the table below.
+
+  | figure | slow | tt | fast |
+  |---|---|---|---|
+  | input_stability, deg (before) | 79.4 (79.3) | 78.7 (78.7) | 77.4 (77.6) |
+  | input loop crossing of X, kHz (before) | 63 (86) | 75 (74) | 92 (67) |
+  | pins_in margin with 5 pF, deg (before) | 65.5 (64.8) | 63.9 (63.8) | 61.7 (62.1) |
+  | pins_in 1 % settling at 0 pF, us (before) | 5.47 (4.12) | 4.51 (4.63) | 3.10 (11.69) |
+  | pins_in 1 % settling at 5 pF, us (before) | 10.25 (7.28) | 8.19 (8.36) | 8.96 (14.64) |
+
+- **The 5 pF settling misses its 10 us goal at slow by 0.25 us.** The drain current of the 5 pF
+  input crosses its final value 2.0 us after the reversal, overshoots by 18.8 % at 3.9 us, and
+  rings down with a half period near 10 us and an envelope time constant of 2.15 us (-0.18 % at
+  14.0 us), so it enters the 1 % band at 10.25 us. With the booster as an integrator crossing at
+  wb and the pin's pole wp = gm_cg / C_S, the common-gate current follows the sensor's current as
+  wp (s + wb) / (s^2 + wp s + wp wb). Fitted to the waveform, wp is 2 pi 148 kHz and wb
+  2 pi 54 kHz (fu_5 reads 57 kHz), and this transfer gives 9.99 us and 17 % overshoot. The pin's
+  pole (gm_cg near 5 uS after the reversal, 5.77 pF on the pin) sets the decay, and the zero at
+  the booster's crossing sets the overshoot. That crossing falls with IB_CA at slow, where each
+  VBP unit carries 9 nA against 12.5 nA at tt. Slew takes no part, because GO moves by 10 mV at
+  2.2 mV/us at most, while the booster's 35 nA can drive about 18 mV/us into XCC. A scratch copy
+  of ca_in with XCC at 90 % of its area (not committed) raised fu_5 at slow to 62 kHz and settled
+  in 9.41 us, with 63.8 deg at 5 pF. Open: spice/ was not changed in this work.
+- **At fast the 5 pF figure is set by the first undershoot,** -1.11 % at 8.4 us. A residue of up
+  to 0.28 % follows at both pin loads over the next 15 us, while the drain settles 80 mV lower
+  as the mirror diode's gates charge. It is most likely the output conductance of the return
+  source and the common-gate device, and it stays inside the 1 % band.
