@@ -352,7 +352,6 @@ Figures from `signoff sim` of benches/noise.sp with the extracted ca_core, at tt
   inequality holds at 0.5 us, but OT = 0 gives about 0.46 us at slow because the pedestal there
   is 4.69 us. Open: the pedestal's spread over the corners (4.69, 4.78, 5.23 us at slow, tt,
   fast) is being narrowed, which raises the narrowest width at slow.
-
 - **The simulator still flipped flop H, as Q switched.** In the range bench at tt (OT 31, GT 15,
   full scale) EQ rose 0.95 us after a CK rise in the eighth period: in the 8 ns step in which the
   comparator began to trip, flop H's master and slave both came out in their other state, with
