@@ -24,8 +24,8 @@ set crs = "$&pin_r"
 alterparam cpinx = $cxs
 alterparam cpinr = $crs
 reset
-save v(out) v(xdut.eq)
+save v(out) v(ck) v(xdut.eq)
 tran 20n $&tstop
-wrdata pins.txt v(out) v(xdut.eq)
+wrdata pins.txt v(out) v(ck) v(xdut.eq)
 .endc
 .end
