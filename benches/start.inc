@@ -22,9 +22,12 @@
 .param ic_cm  = 0.684
 
 * Servo hold nodes and the ramp's foot at a CK rise, from benches/own/servo.sp at 27 C, moved by
-* their temperature coefficients. The corner is told by its supply.
-.param ic_vh = {(vdd < 1.7 ? 0.779 : (vdd > 1.9 ? 0.670 : 0.724)) - 1.94m * (tic - 27)}
-.param ic_vr = {(vdd < 1.7 ? 0.652 : (vdd > 1.9 ? 0.587 : 0.613)) - 1.18m * (tic - 27)}
+* their temperature coefficients. The process is read from the kit's corner shift of the lvt NMOS
+* threshold (+19 mV at ss, -19 mV at ff), as in ramp_ic.inc: the supply cannot name the corner once
+* a deck or a crossing moves it.
+.param ic_dvt = {sw_vth0_sky130_fd_pr__nfet_01v8_lvt}
+.param ic_vh  = {(ic_dvt > 0.01 ? 0.779 : (ic_dvt < -0.01 ? 0.670 : 0.724)) - 1.94m * (tic - 27)}
+.param ic_vr  = {(ic_dvt > 0.01 ? 0.652 : (ic_dvt < -0.01 ? 0.587 : 0.613)) - 1.18m * (tic - 27)}
 
 * ---- integrator at the CK rise ----
 * VL less phase C's fall over T/2 - tau, with Isig = dC 0.6 V / 25 us, plus a term linear in dC.
