@@ -318,3 +318,43 @@ Figures from `signoff sim` of benches/noise.sp with the extracted ca_core, at tt
   first keepers and Gear integration for every simulation of the project (signoff's [spice]
   options). Open: a flop whose feedback gate opens only after its input gate has closed, so the
   keepers can be strong, and a check of the whole circuit with a smaller largest time step.
+
+## Offset bench, one seed
+
+Figures from benches/offset.sp at slow: the loop opened, ramp, bias, stmux and DACs from their
+schematics, ca_core extracted. The bench holds no comparator and no glue.
+
+- **Seed 32 read 30.1 % FS in the CI run of revision 2.** Cause: the self-test multiplexer's flop
+  changed state inside the simulator. At the CK fall at 75 us one time step of 0.57 ns spanned
+  both clock edges of the flop, and the slave's storage node and its feedback node fell from
+  1.62 V to 0.45 and 0.37 V within that step, so Q rose with TEST low. From 75 to 100 us VS was
+  held at VTOP and VT followed the ramp, and the self-test pair's charge reached CI in the period
+  that gives I0 (0.48 nA against -0.01 nA). The bench's blocks have not changed since that run,
+  and its deck without chgtol=1e-17 gives 30.15 % FS again. With that option, in [spice] since commit
+  3cfb89f, the same deck takes about 40 steps through that edge, the slave node dips by 60 mV and
+  recovers, Q stays low, and the figure is -0.32 % FS. No fault of the circuit was found. The
+  bench now prints the largest Q of the flop after its first CK rise (stmux_q_max), so a flip
+  shows in the figures.
+- **Three periods left the ramp's servo unsettled.** The servo gains about 0.4 a period at slow,
+  and a seed's mismatch moves its settled hold voltage by 10 mV or so from the start state (VH
+  0.909 V at the start, 0.897 V settled in seed 32 and 0.917 V in seed 31). With I0 from period 2
+  and I1 from period 3, I0 still moved 13 pA a period in seed 32, and the figure was -0.32 % FS
+  against -1.56 % FS after ten periods. Fix (bench): ten periods with the 7 us pulse in period 9,
+  and I0 the mean of periods 8 and 10, so that a linear drift cancels. The bench prints that drift
+  (drift_pct_fs, 0.08 % FS in seed 32) and the ramp's last swing.
+- **The ramp's start state was chosen by the supply.** ramp_ic.inc and start.inc took the process
+  corner from VDD, so the crossings slow_hv and fast_lv, and the own bench supply_parts at
+  `--at vdd`, started the servo from the other corner's hold voltage (0.557 V where slow needs
+  0.909 V). The offset bench then read 7.9 and 125.6 % FS. Fix: the process is read from the
+  kit's corner shift of the lvt NMOS threshold (sw_vth0_sky130_fd_pr__nfet_01v8_lvt, +19 mV at ss,
+  -19 mV at ff), the device whose threshold VH sits on, and in ramp_ic.inc the temperature follows
+  the process, since .param cannot read it. The three corners of the limits keep their values.
+- **Result.** The 40 seeds at slow give -4.40 to -0.91 % FS (sigma 0.81), with the drift from
+  period 8 to 10 at -0.06 to 0.35 % FS and Q of the self-test flop under 1.2 mV in every seed
+  (`signoff sim signoff/capwidth.toml offset --corner slow --samples 40`, run on 2026-12-23).
+- **The servo's swing spreads with mismatch, open.** The same run reads the ramp's swing at
+  0.445 to 1.038 V over the seeds (sigma 0.13 V) against 0.594 V in the nominal sample, and the
+  foot of the fall at 0.378 V in seed 39, below the 0.5 V that rbuf was tested at. The span rests
+  on Cramp' and not on the swing, so the offset figure hardly moves, but the window of the ramp
+  does. The servo's mismatch-sensitive parts (the pump's unit ratio, the replica's discharge unit,
+  the level diode MZ) were not separated. No row samples the swing.

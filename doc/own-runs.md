@@ -296,3 +296,26 @@ four to five periods, and settles at 5.86 us at 0.4 atm and about 10.29 us at 1.
 the run a width jumps by 1 to 4 us in one period (9.961 us at 0.4 atm, 11.32 us at 1.2 atm) and
 decays back over about five periods: the false equalising pulses of the clip detector
 (signoff/pending, glue-flop). No jump occurred in periods 66 to 100.
+
+## Offset bench at the supply crossings
+
+The offset bench with ten periods and the start state read from the kit's process shift
+(doc/failures.md, "Offset bench, one seed"), nominal sample, run on 2026-12-23. It replaces the
+offset row of the crossings table above for slow_hv and fast_lv. The other four crossings there
+were run with the three-period bench and were not repeated. The figures are given in the table
+below.
+
+| corner | offset (% FS) | drift, periods 8 to 10 (% FS) | swing (V) | run |
+|---|---|---|---|---|
+| slow, 1.62 V | -2.19 | 0.08 | 0.594 | `signoff sim signoff/capwidth.toml offset --samples 0 --corner slow` |
+| slow_hv, 1.98 V | -2.02 | 0.11 | 0.631 | `signoff sim benches/crossings.toml offset --samples 0 --corner slow_hv` |
+| fast_lv, 1.62 V | +1.00 | 0.25 | 0.572 | `signoff sim benches/crossings.toml offset --samples 0 --corner fast_lv` |
+| fast, 1.98 V | +1.05 | 0.23 | 0.606 | the fast_lv deck with VDD at 1.98 V, run by ngspice alone |
+
+The core works at fast with 1.62 V in this open-loop bench. Over the last period the summing
+nodes stay within 0.467 to 0.469 V, the common-gate drains sit 0.57 to 0.61 V below VDD as at
+1.98 V, the outputs' common mode is 0.63 to 0.66 V, VS follows rbuf within 0.03 mV and rbuf
+follows VR within 3 mV, and the hold node VH is steady within 0.1 mV from period 2 on. At fast the
+ramp's rise does not reach the clamp before the CK fall at either supply (top 1.075 V at 1.62 V
+and 1.131 V at 1.98 V, against VTOP 1.17 and 1.20 V). The comparator, glue and the closed loop
+were not run at the crossings.
