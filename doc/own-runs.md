@@ -319,3 +319,44 @@ follows VR within 3 mV, and the hold node VH is steady within 0.1 mV from period
 ramp's rise does not reach the clamp before the CK fall at either supply (top 1.075 V at 1.62 V
 and 1.131 V at 1.98 V, against VTOP 1.17 and 1.20 V). The comparator, glue and the closed loop
 were not run at the crossings.
+
+## Pins and range at tt after the glue rebuild (`make pins`, `make range`)
+
+Both benches now run one case a run, side by side (`--at pcase=0..9`, `--at rcase=0..7`). Run
+on 2026-12-23 at tt, on commits abc1d1b (glue with held latch nodes) to 69ee774, extracted
+ca_core, other blocks schematic. No equalising pulse rose in any pin case. The settled widths
+and their change against the bench's own 1 pF pins are given in the table below.
+
+| dC | INX, INR (pF) | width (us) | change (% FS) |
+|---|---|---|---|
+| 0 | 1, 1 | 4.7816 | reference |
+| 0 | 0, 0 | 4.7853 | +0.02 |
+| 0 | 5, 5 | 4.7716 | -0.06 |
+| 0 | 0, 5 | 4.6671 | -0.65 |
+| 0 | 5, 0 | 4.8930 | +0.64 |
+| 0.29 pF | 1, 1 | 22.1120 | reference |
+| 0.29 pF | 0, 0 | 22.0925 | -0.11 |
+| 0.29 pF | 5, 5 | 22.2258 | +0.65 |
+| 0.29 pF | 0, 5 | 21.9450 | -0.95 |
+| 0.29 pF | 5, 0 | 22.3766 | +1.51 |
+
+Equal pins move the widths by 0.65 % FS at most, but a package that loads one pin with 5 pF and
+the other not at all moves the pedestal by 0.65 % FS and the full-scale width by 1.5 % FS,
+against the goal of 0.5 % FS (signoff/pending, pins-capacitance). The pins case 0 to 9 runs'
+clean check did not run in this pass (the deck did not yet write CK); EQ was read from each
+run's own trace. The range cases at tt are given in the table below (rcase 0, 2, 5 and 7 from the
+second run, after the held latch nodes; 1, 3, 4 and 6 from the first, whose EQ trace was clean).
+
+| OT | GT | dC (pF) | settled width (us) | result |
+|---|---|---|---|---|
+| 0 | 0 | 0 | 0.495 | one pulse a period, no EQ, still falling 13 ns over the last periods |
+| 0 | 0 | 0.29 | 19.852 | clean |
+| 0 | 15 | 0 | 0.445 | clean |
+| 0 | 15 | 0.29 | 15.906 | clean |
+| 31 | 0 | 0 | 8.797 | clean |
+| 31 | 0 | 0.29 | 24.63, 25.00, 18.09 in turn | over range: clipped at T/2, EQ fires, as it must |
+| 31 | 15 | 0 | 8.750 | clean |
+| 31 | 15 | 0.29 | 24.492 | clean (the first run had a false EQ, doc/failures.md) |
+
+The range was not run at slow and fast after the glue rebuild, and `make step` was not run again
+after it (the run above still shows the old flops' false pulses), for lack of time in this pass.
