@@ -202,3 +202,23 @@ F3 holds for stability (input loop 77.6 to 80.8 deg) but not for settling at fas
 jitter is 0.515 % FS at fast. F4 is enforced by the measurement, and it voids the nl, temperature,
 supply and power runs at tt and slow, because the clip detector's flops fire false equalising
 pulses there. Each open case is a row of signoff/pending.
+
+6. State after the glue rebuild
+===============================
+
+The clip detector's false pulses came from the simulator, not the circuit: ngspice accepted steps
+in which a latch of a few fF landed in its other stable state. The flops were rebuilt with
+non-overlapping phases and clocked keepers, their latch nodes carry 18 fF, flop L looks back over
+the whole phase B, and every simulation runs with chgtol = 1e-17 (doc/failures.md, "Integration
+of revision 2"). The same simulator effect in the self-test mux's flop explained the offset
+bench's one bad seed, and the offset bench now settles over ten periods. With these, the nl run at
+tt gives a pedestal of 4.78 us, a span of 17.33 us and -0.53 % FS of nonlinearity, and the
+temperature run at tt 1.02 % FS (single-bench runs of 2026-12-23, extracted ca_core). R15 now
+holds against the row's 0.5 % FS (0.398 to 0.481 % FS) after the inputs' booster was made stronger,
+though not against the plan's 0.4 % FS at tt and fast. F3's settling figure was mostly its bench's:
+biased as the IP biases the inputs, the 5 pF pin settles in 8.2 to 10.25 us. R12 is still open at
+slow, where the narrowest width (about 0.46 us) cycles with period 2, and the fast corner's
+pedestal (5.23 us) still leaves the full-scale pulse near T/2. A change of the ramp's steering
+and the pedestal DAC's unit stack that narrows the pedestal's corner spread was built on a branch
+and is not yet merged or run in the whole circuit. The figures of the CI run are in the README's
+results table, and each open case is a row of signoff/pending.
