@@ -39,6 +39,11 @@ and the datasheet.
 ## Results
 
 <!-- results: begin -->
+Note: this table is from the CI run of commit c3a43f6 and is out of date. The glue rebuild, the offset
+bench's ten periods and the inputs' stronger booster came later; the CI run of c29ccd8 that should
+replace it was still running when this commit was made, so its figures are not in the table. The
+current open rows are those of signoff/pending.
+
 Made by tools/results.tcl from `make test` (2026-12-23 07:32 UTC), the command that CI runs: `signoff run` on
 each configuration in signoff/. Verdicts: ca_core SIGNOFF PASS, capwidth SIGNOFF FAIL. In capwidth every
 whole-circuit figure simulates the drawn core ca_core as extracted from its layout (capacitance

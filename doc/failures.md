@@ -532,3 +532,10 @@ schematics, ca_core extracted. The bench holds no comparator and no glue.
   on Cramp' and not on the swing, so the offset figure hardly moves, but the window of the ramp
   does. The servo's mismatch-sensitive parts (the pump's unit ratio, the replica's discharge unit,
   the level diode MZ) were not separated. No row samples the swing.
+
+## After the glue rebuild
+
+- **A false equalising pulse is still seen.** In the CI run of c29ccd8 (nl bench at tt, dC =
+  0.145 pF) the width fell from 13.358 to 12.368 us in period 9 and recovered after it, the mark
+  of an EQ, although the glue bench, the range bench and single nl runs at tt were clean with the
+  held latch nodes. The run's EQ was not saved, so which flag rose is not known. Open.
