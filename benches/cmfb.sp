@@ -9,7 +9,8 @@ capwidth cmfb: common-mode loop gain and phase margin of ca + cmfb + CI, vd park
 * capacitive too. vd is parked by a slow bench servo that injects a
 * differential current only (its RC holds still at the loop's frequencies), at each end of the
 * swing, +-250 mV a side. Static phase: CK = 1, SIM = 1, the steered sinks 25 / 10 / 4 nA, the
-* sensor CX = 0.48 pF, CR = 0.19 pF with 1 pF pins at rest. pm_deg is the lowest of the two
+* sensor CX = 0.48 pF, CR = 0.19 pF with 1 pF pins at rest. IB_CA and IB_CMFB come from the bias
+* cell, so both follow the corner and temperature as in the IP. pm_deg is the lowest of the two
 * ends and vd = 0, where the pairs' gain is highest.
 * Linearity: cm_shift_mv is the larger move of the output common mode from vd = 0 to either end.
 * gm_cm_us is the smallest common-mode transconductance of the three points, from the move of
@@ -21,8 +22,15 @@ capwidth cmfb: common-mode loop gain and phase margin of ca + cmfb + CI, vd park
 .include ../spice/ca.spice
 .include ../spice/cmfb.spice
 VDD vdd 0 {vdd}
-IBCA vdd ibca 100n
-IBCM vdd ibcm 100n
+
+* bias cell, its other outputs into diodes like their users' (ramp, rbuf, comp)
+xbias vdd 0 ibr ibb ibca ibcm ibk bias
+xlr ibr ibr 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlb ibb ibb 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlk ibk ibk 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vmca ibca ibca_c 0
+vmcm ibcm ibcm_c 0
+
 VCK ck 0 {vdd}
 VCKB ckb 0 0
 VSIM sim 0 {vdd}
@@ -37,8 +45,8 @@ VVS vs 0 0.85
 IDI idi 0 25n
 IIM im 0 10n
 IPD iped 0 4n
-XCA vdd 0 ck ckb sim simb eq eqb inx inr idi im iped ibca vcm_ca outp outn ca
-XCM vdd 0 outp outn ibcm vcm_fb cmfb
+XCA vdd 0 ck ckb sim simb eq eqb inx inr idi im iped ibca_c vcm_ca outp outn ca
+XCM vdd 0 outp outn ibcm_c vcm_fb cmfb
 * loop-gain probe in the VCMFB wire: x = cmfb side, y = ca side
 VPRB vcm_fb vcm_ca DC 0 AC 1
 IPRB 0 vcm_fb DC 0 AC 0
@@ -62,6 +70,9 @@ set num_threads=1
 * vd = 0
 alter VTG dc=0
 op
+let ib_ca_na = 1e9*i(vmca)
+let ib_cmfb_na = 1e9*i(vmcm)
+print ib_ca_na ib_cmfb_na
 let vcm0 = (v(outp)+v(outn))/2
 set vcm0s = "$&vcm0"
 alter ICMP dc=1n
