@@ -6,14 +6,24 @@ capwidth core: offset of ca_core alone at CX = CR, from charge balance on CI
 * (periods 1 and 2) and 7 us (period 3), and CI is shorted by a 0 V source that reads its
 * current. With I0 and I1 the mean CI currents of periods 2 and 3, the loop would balance at
 * tau = 5 us - I0 (2 us) / (I1 - I0). Iped = 0.4 IM, so an ideal core gives exactly 5 us.
+* IB_CA and IB_CMFB come from the bias cell, as in the IP.
 .param vdd=1.8
 .param per=50u iim=9.9n iped={0.4*iim} idi=25n
 .options num_threads=1
 .include ../spice/ca_core.spice
+* signoff/ca_core.toml lists ca_core alone, so the bias cell's schematic is included here. It is
+* the netlist that signoff/capwidth.toml simulates for bias, which has no layout.
+.include ../spice/bias.spice
 
 vdd vdd 0 {vdd}
-ibca vdd ibca 100n
-ibcm vdd ibcm 100n
+
+* bias cell, its other outputs into diodes like their users' (ramp, rbuf, comp)
+xbias vdd 0 ibr ibb ibca ibcm ibk bias
+xlr ibr ibr 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlb ibb ibb 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlk ibk ibk 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vmca ibca ibca_c 0
+vmcm ibcm ibcm_c 0
 
 * clocks, 1 kOhm and 5 ns edges
 vck ckd 0 pulse(0 {vdd} 0 5n 5n {per/2-5n} {per})
@@ -44,13 +54,17 @@ cim im 0 20f
 iiped iped 0 {iped}
 ciped iped 0 20f
 
-xcore vdd 0 ck ckb sim simb 0 vdd inx inr idi im iped ibca ibcm outp outn ca_core
+xcore vdd 0 ck ckb sim simb 0 vdd inx inr idi im iped ibca_c ibcm_c outp outn ca_core
 vci outp outn 0
-.save i(vci) v(outp) v(outn)
+.save i(vci) v(outp) v(outn) i(vmca) i(vmcm)
 
 .tran 20n 150u
 .meas tran i0 avg i(vci) from=50u to=100u
 .meas tran i1 avg i(vci) from=100u to=150u
 .meas tran tau_us param='5 - i0 * 2 / (i1 - i0)'
 .meas tran offset_pct_fs param='(tau_us - 5) / 17.5 * 100'
+.meas tran ib_ca avg i(vmca) from=50u to=150u
+.meas tran ib_cmfb avg i(vmcm) from=50u to=150u
+.meas tran ib_ca_na param='ib_ca * 1e9'
+.meas tran ib_cmfb_na param='ib_cmfb * 1e9'
 .end

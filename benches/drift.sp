@@ -7,16 +7,23 @@ capwidth drift: offset of ca_core at -40, 27 and 85 C in one mismatch sample
 * current. With I0 and I1 the mean CI currents of periods 2 and 3, the loop would balance at
 * tau = 5 us - I0 (2 us) / (I1 - I0). Iped = 0.4 IM, so an ideal core gives exactly 5 us.
 * One deck runs the three temperatures so that the sample keeps its mismatch. The part is
-* trimmed at 27 C, so drift_pct_fs is the larger change at -40 or 85 C, with its sign. The
-* bench's currents do not drift, so the figure is the current amplifier's own drift.
+* trimmed at 27 C, so drift_pct_fs is the larger change at -40 or 85 C, with its sign.
+* IB_CA and IB_CMFB come from the bias cell and move with temperature as in the IP, while the
+* steered sinks IDI, IM and IPED are fixed.
 .param vdd=1.8
 .param per=50u iim=9.9n iped={0.4*iim} idi=25n
 .options num_threads=1
 .include ../spice/ca_core.spice
 
 vdd vdd 0 {vdd}
-ibca vdd ibca 100n
-ibcm vdd ibcm 100n
+
+* bias cell, its other outputs into diodes like their users' (ramp, rbuf, comp)
+xbias vdd 0 ibr ibb ibca ibcm ibk bias
+xlr ibr ibr 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlb ibb ibb 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlk ibk ibk 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vmca ibca ibca_c 0
+vmcm ibcm ibcm_c 0
 
 * clocks, 1 kOhm and 5 ns edges
 vck ckd 0 pulse(0 {vdd} 0 5n 5n {per/2-5n} {per})
@@ -47,9 +54,9 @@ cim im 0 20f
 iiped iped 0 {iped}
 ciped iped 0 20f
 
-xcore vdd 0 ck ckb sim simb 0 vdd inx inr idi im iped ibca ibcm outp outn ca_core
+xcore vdd 0 ck ckb sim simb 0 vdd inx inr idi im iped ibca_c ibcm_c outp outn ca_core
 vci outp outn 0
-.save i(vci) v(outp) v(outn)
+.save i(vci) v(outp) v(outn) i(vmca) i(vmcm)
 
 .control
 set num_threads=1
@@ -59,8 +66,12 @@ foreach t 27 -40 85
   tran 20n 150u
   meas tran i0 avg i(vci) from=50u to=100u
   meas tran i1 avg i(vci) from=100u to=150u
+  meas tran ibca avg i(vmca) from=50u to=150u
+  meas tran ibcm avg i(vmcm) from=50u to=150u
   let off = -i0 * 2 / (i1 - i0) / 17.5 * 100
-  print off
+  let ib_ca_na = 1e9 * ibca
+  let ib_cmfb_na = 1e9 * ibcm
+  print off ib_ca_na ib_cmfb_na
   set n = "$&k"
   set off_{$n} = "$&off"
   destroy all
