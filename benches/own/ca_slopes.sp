@@ -1,5 +1,5 @@
 capwidth ca_slopes: vd slopes of ca_core in phases A, B and C against 1/2 (I into P - I into N) / C
-* ca_core with bench sinks for IDI / IM / IPED (25 / 10 / 4 nA), bench bias currents, CK, SIM
+* ca_core with bench sinks for IDI / IM / IPED (25 / 10 / 4 nA), the bias cell, CK, SIM
 * and EQ from bench sources through 1 kOhm with 5 ns edges, the sensor CX = 0.48 pF, CR = 0.19 pF
 * on a 0.6 V triangle VS (0.55 to 1.15 V, rising while CK = 1) with 1 pF on each sensor pin, and
 * the comparator's gate load (20 fF a side). Phase B (OUT = 1) is held 12 us, short of the balance
@@ -21,8 +21,15 @@ capwidth ca_slopes: vd slopes of ca_core in phases A, B and C against 1/2 (I int
 .param ceff={ci+ccc/2+10f}
 
 VDD vdd 0 {vdd}
-IBCA vdd ibca 100n
-IBCM vdd ibcm 100n
+
+* bias cell, its other outputs into diodes like their users' (ramp, rbuf, comp)
+xbias vdd 0 ibr ibb ibca ibcm ibk bias
+xlr ibr ibr 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlb ibb ibb 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlk ibk ibk 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vmca ibca ibca_c 0
+vmcm ibcm ibcm_c 0
+
 * clocks: CK = 1 for the first half (phase A); SIM = CK or OUT with OUT high for tb after CK falls
 VCK ck0 0 PULSE(0 {vdd} 0 5n 5n {per/2-5n} {per})
 VCKB ckb0 0 PULSE({vdd} 0 0 5n 5n {per/2-5n} {per})
@@ -47,7 +54,7 @@ CPS vs 0 1p
 IDI idi 0 {idi}
 IIM im 0 {iim}
 IPD iped 0 {iped}
-XCORE vdd 0 ck ckb sim simb eq eqb inx inr idi im iped ibca ibcm outp outn ca_core
+XCORE vdd 0 ck ckb sim simb eq eqb inx inr idi im iped ibca_c ibcm_c outp outn ca_core
 * comparator gate load
 CLP outp 0 20f
 CLN outn 0 20f
@@ -61,7 +68,7 @@ VTBV tbv 0 {tb}
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(inx) v(inr) v(exa) v(exb) v(exc) v(cef) v(tbv)
+save v(outp) v(outn) v(inx) v(inr) v(exa) v(exb) v(exc) v(cef) v(tbv) i(vmca) i(vmcm)
 tran 20n 101u
 let vd = v(outp)-v(outn)
 let exp_a = v(exa)[0]
@@ -79,6 +86,8 @@ meas tran vh0 find vd at=50u
 meas tran vh1 find vd at=75u
 meas tran vh2 find vd at=100u
 meas tran vcm avg v(outp) from=50u to=100u
+meas tran ibca avg i(vmca) from=50u to=100u
+meas tran ibcm avg i(vmcm) from=50u to=100u
 meas tran vdmax max vd from=50u to=100u
 meas tran vdmin min vd from=50u to=100u
 let slope_a = (va2-va1)/17u
@@ -96,6 +105,8 @@ let exp_c_mv_us = exp_c*1e-3
 let vd_max_mv = vdmax*1e3
 let vd_min_mv = vdmin*1e3
 let vout_cm_v = vcm
+let ib_ca_na = 1e9*ibca
+let ib_cmfb_na = 1e9*ibcm
 print slope_a_mv_us exp_a_mv_us err_a slope_b_mv_us exp_b_mv_us err_b slope_c_mv_us exp_c_mv_us err_c ceff_pf vd_max_mv vd_min_mv
 meas tran vcmn avg v(outn) from=50u to=100u
 let vout_cm_v = (vcm+vcmn)/2
@@ -108,5 +119,6 @@ let err_half_bc = 100*((vh2-vh1)/dv_bc_exp-1)
 * whole period, as a share of the half-A swing: a lag common to all currents cancels here
 let err_period = 100*((vh2-vh0)-(dv_a_exp+dv_bc_exp))/dv_a_exp
 print err_half_a err_half_bc err_period
+print ib_ca_na ib_cmfb_na
 .endc
 .end

@@ -11,8 +11,15 @@ capwidth leak: differential leakage current of the CA at its inputs and outputs 
 .param vdd=1.8
 .options num_threads=1
 VDD vdd 0 {vdd}
-IBCA vdd ibca 100n
-IBCM vdd ibcm 100n
+
+* bias cell, its other outputs into diodes like their users' (ramp, rbuf, comp)
+xbias vdd 0 ibr ibb ibca ibcm ibk bias
+xlr ibr ibr 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlb ibb ibb 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlk ibk ibk 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vmca ibca ibca_c 0
+vmcm ibcm ibcm_c 0
+
 VCK ck0 0 {vdd}
 VCKB ckb0 0 0
 VSIM sim0 0 {vdd}
@@ -31,7 +38,7 @@ CPR inr 0 1p
 IDI idi 0 0
 IIM im 0 0
 IPD iped 0 0
-XCORE vdd 0 ck ckb sim simb eq eqb inx inr idi im iped ibca ibcm outp outn ca_core
+XCORE vdd 0 ck ckb sim simb eq eqb inx inr idi im iped ibca_c ibcm_c outp outn ca_core
 CLP outp 0 20f
 CLN outn 0 20f
 EPK perr 0 vol='1e-6*(0-(v(outp)-v(outn)))'
@@ -42,6 +49,9 @@ GPN outn 0 cur='10*v(pflt)'
 .control
 set num_threads=1
 op
+let ib_ca_na = 1e9*i(vmca)
+let ib_cmfb_na = 1e9*i(vmcm)
+print ib_ca_na ib_cmfb_na
 let ia = -10*v(pflt)*1e12
 let vos_mv = 1000*(v(inx)-v(inr))
 print vos_mv

@@ -8,8 +8,15 @@ capwidth rin: input resistance of INX and INR including MODn (R2/R3), at 10 Hz
 .param vdd=1.8
 .options num_threads=1
 VDD vdd 0 {vdd}
-IBCA vdd ibca 100n
-IBCM vdd ibcm 100n
+
+* bias cell, its other outputs into diodes like their users' (ramp, rbuf, comp)
+xbias vdd 0 ibr ibb ibca ibcm ibk bias
+xlr ibr ibr 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlb ibb ibb 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlk ibk ibk 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vmca ibca ibca_c 0
+vmcm ibcm ibcm_c 0
+
 VCK ck 0 {vdd}
 VCKB ckb 0 0
 VSIM sim 0 0
@@ -28,7 +35,7 @@ IACR 0 inr DC 0 AC 0
 IDI idi 0 25n
 IIM im 0 10n
 IPD iped 0 4n
-XCORE vdd 0 ck ckb sim simb eq eqb inx inr idi im iped ibca ibcm outp outn ca_core
+XCORE vdd 0 ck ckb sim simb eq eqb inx inr idi im iped ibca_c ibcm_c outp outn ca_core
 CLP outp 0 20f
 CLN outn 0 20f
 EPK perr 0 vol='1e-6*(0-(v(outp)-v(outn)))'
@@ -39,6 +46,9 @@ GPN outn 0 cur='10*v(pflt)'
 .control
 set num_threads=1
 op
+let ib_ca_na = 1e9*i(vmca)
+let ib_cmfb_na = 1e9*i(vmcm)
+print ib_ca_na ib_cmfb_na
 let vinx_v = v(inx)
 let vinr_v = v(inr)
 print vinx_v vinr_v
