@@ -16,8 +16,8 @@ capwidth ca_slopes: vd slopes of ca_core in phases A, B and C against 1/2 (I int
 .param per=50u tb=12u
 .param isig={(0.48p-0.19p)*0.6/25u} idi=25n iim=10n iped=4n
 .param dwm={(m3_dw+tol_m3)*1e6}
-.param ci={2*(camimc*(19.4+dwm)*(19.4+dwm)+cpmimc*2*(2*19.4+2*dwm))}
-.param ccc={camimc*(14+dwm)*(14+dwm)+cpmimc*2*(2*14+2*dwm)}
+.param ci={2*(camimc*(5+dwm)*(5+dwm)+cpmimc*2*(2*5+2*dwm))}
+.param ccc={camimc*(30+dwm)*(30+dwm)+cpmimc*2*(2*30+2*dwm)}
 .param ceff={ci+ccc/2+10f}
 
 VDD vdd 0 {vdd}
