@@ -491,3 +491,62 @@ pins_in` at slow, tt and fast, on the schematic ca_in, before and after the fix 
   to 0.28 % follows at both pin loads over the next 15 us, while the drain settles 80 mV lower
   as the mirror diode's gates charge. It is most likely the output conductance of the return
   source and the common-gate device, and it stays inside the 1 % band.
+
+## Row benches' bias
+
+Figures from `signoff sim` runs of 2026-12-23 in this work, before and after the fix below: cmfb
+at slow, tt and fast on the schematic ca and cmfb, core with 40 seeds at slow on the extracted
+ca_core (signoff/ca_core.toml), drift with 40 seeds at slow on the extracted ca_core, and rin,
+leak and ca_slopes once at tt on the extracted ca_core. The bias cell is simulated from its
+schematic in every run, because it has no layout.
+
+- **The row benches biased the core unlike the IP.** benches/cmfb.sp, core.sp, drift.sp and the
+  own benches rin.sp, leak.sp and ca_slopes.sp fed IB_CA and IB_CMFB from fixed 100 nA bench
+  sources, while the bias cell gives about 72, 100 and 135 nA at slow, tt and fast, which also
+  move with temperature and spread with mismatch. Fix: each bench instantiates the bias cell and
+  wires IB_CA and IB_CMFB to the core as spice/capwidth.spice does, through 0 V sources that
+  print both currents. IB_RAMP and IB_BUF end in W 2 / L 2 lvt diodes and IB_CMP in a W 2 / L 4
+  lvt diode, as in ramp, rbuf and comp. signoff/ca_core.toml lists ca_core alone, so core.sp
+  includes spice/bias.spice, the same netlist that signoff/capwidth.toml supplies as its cell
+  (both configurations give the same core figure at tt, -0.393 % FS). IDI, IM, IPED, the sensor
+  drive and the clocks are unchanged.
+
+  The figures before and after the fix are listed in the table below.
+
+  | figure | slow | tt | fast |
+  |---|---|---|---|
+  | IB_CA from the bias cell, nA (cmfb bench) | 72.1 | 100.2 | 134.8 |
+  | cmfb_stability at vd = 0, deg (before) | 56.6 (57.3) | 53.7 (53.7) | 50.8 (49.9) |
+  | cmfb margin at the ends of the swing, deg (before) | 71.0 (72.2) | 66.1 (66.1) | 62.8 (61.6) |
+  | common-mode loop crossing at vd = 0, kHz (before) | 26.8 (34.1) | 32.2 (32.1) | 38.6 (31.1) |
+  | gm_cm_us (before) | 0.39 (0.48) | 0.52 (0.51) | 0.60 (0.51) |
+  | cm_shift_mv (before) | 166 (152) | 165 (165) | 160 (172) |
+
+- **cmfb_stability is still missed,** by 3.4, 6.3 and 9.2 deg at slow, tt and fast. The loop
+  gain falls at 20 dB/dec from a few hertz (71 dB at 10 Hz at tt), so the output common mode is
+  the first pole. A scratch copy of the bench's own deck (not committed, 50 points a decade) also
+  printed the transfer from the output common mode to VCMFB with the loop closed, which is
+  cmfb's diode driving the sink gate line. That transfer falls 3 dB at 48.8, 52.0 and 56.0 kHz
+  at slow, tt and fast, against loop crossings of 27.5, 32.2 and 37.9 kHz, so the sink gate line
+  costs 29 to 34 deg at the crossing, and poles further up cost another 4 to 5 deg. Both the
+  crossing and this pole scale with the bias current, so the real bias moves the margin by less
+  than 1 deg. 60 deg needs the VCMFB pole at about 2.2 times the crossing (about 83 kHz at
+  fast), or the crossing lowered to about 26 kHz there.
+- **Core offset and drift with the real bias.** core_offset over 40 seeds at slow reads -2.61 to
+  +0.81 % FS (mean -0.64, sigma 0.92) against -1.94 to +2.13 (mean -0.38, sigma 0.84) before, on
+  the same layout and seeds. The bias cell's own mismatch is now in the run: IB_CA spreads from
+  54.9 to 98.0 nA over the seeds (sigma 9.7 nA, 13 %), and IB_CA and IB_CMFB differ by up to
+  19 nA in one seed. The offset follows IB_CA only weakly (correlation 0.16). In the seed with
+  the lowest bias (sample 15, 55.5 nA) the CI current of periods 2 and 3 agrees within 0.1 % over
+  the windows where their drives are equal, so the figure comes from a settled core.
+  offset_drift reads -0.74 to +0.55 % FS (sigma 0.31) against -0.86 to +0.70 (sigma 0.34)
+  before. At ss and 1.62 V, IB_CA averages 72.2, 86.9 and 99.4 nA at -40, 27 and 85 C, while the
+  mean offset stays at -0.64, -0.62 and -0.63 % FS, so the fixed IM and IDI of the bench add no
+  visible drift of the mean.
+- **Own benches at tt.** rin reads 1.029 kOhm (1.032 before) and leak 5.79 pA (5.79). ca_slopes
+  is unchanged by the bias, but its expected slopes still used the first cut's CI (two 19.4 um
+  MIM squares) and a 14 um CMFB capacitor, an effective 1.74 pF, so the slopes read 52, 44 and
+  111 % over the expectation in phases A, B and C. Fix: the expectation uses revision 2's CI
+  (two 5 um squares) and the CMFB's 30 um capacitors, 1.03 pF. The errors are now -10.3, -15.0
+  and +24.1 %, with -5.0 and +1.8 % over the whole halves and -6.2 % over the period. The
+  remaining error is not explained by this work.
