@@ -38,7 +38,7 @@
 * -29 and +41 mV the first width at dC = 0 is 4.77 us against 4.78 settled. The term fades out
 * below 5 us, because a narrow pulse needs vd above VH at the first CK fall: started 15 mV too
 * low, the narrowest case at slow lost its first pulse, flagged a range fault and took eight
-* periods to come back. Fit again when the current amplifier changes. vd must start below VL: above VH, Q starts high, flop H flags a
+* periods to come back. Fit again when the current amplifier changes. vd must start below VL: above VH, Q starts high, H flags a
 * clipped pulse at the first CK rise, and EQ empties CI.
 .param ic_first_0  = -29m
 .param ic_first_fs = 41m
@@ -48,9 +48,8 @@
 .ic v(xdut.xramp.vh)={ic_vh} v(xdut.xramp.vh1)={ic_vh} v(xdut.xramp.vr)={ic_vr}
 .ic v(xdut.outp)={ic_cm + ic_vd / 2} v(xdut.outn)={ic_cm - ic_vd / 2}
 
-* ---- clip detector flops ----
+* ---- clip detector ----
 * Both flags start clear and S set, as a part that has run a while holds them. Left to the
-* operating point, the flops can power up set and fire one equalising pulse that costs the run
-* several periods.
-.ic v(xdut.xglue.xfh.m1)=0 v(xdut.xglue.xfl.m1)=0 v(xdut.xglue.s)={vsup}
-.ic v(xdut.xglue.xfh.s1)={vsup} v(xdut.xglue.xfl.s1)={vsup} v(xdut.xglue.h)=0 v(xdut.xglue.l)=0
+* operating point, the sampled nodes can start in either state and fire one equalising pulse that
+* costs the run several periods.
+.ic v(xdut.xglue.hb)={vsup} v(xdut.xglue.s)={vsup}

@@ -34,8 +34,9 @@ Cckb ckb 0 20f
 Ceq eq 0 20f
 Ceqb eqb 0 20f
 Ctb testb 0 10f
-* flops from a known state: H = 0, L = 0 (masters and slaves hold 0), S set as after a pulse; X high
-.nodeset v(xg.xfh.m1)=0 v(xg.xfh.s1)={vdd} v(xg.h)=0 v(xg.xfl.m1)=0 v(xg.xfl.s1)={vdd} v(xg.l)=0 v(xg.x)={vdd} v(xg.s)={vdd}
+* clip detector from a known state: no clip, S set as after a pulse (held nodes, so .ic); X high
+.ic v(xg.hb)={vdd} v(xg.s)={vdd}
+.nodeset v(xg.x)={vdd}
 .control
 set num_threads=1
 tran 5n 520u 0 20n

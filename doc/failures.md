@@ -537,8 +537,21 @@ schematics, ca_core extracted. The bench holds no comparator and no glue.
 
 - **A false equalising pulse is still seen.** In the CI run of c29ccd8 (nl bench at tt, dC =
   0.145 pF) the width fell from 13.358 to 12.368 us in period 9 and recovered after it, the mark
-  of an EQ, although the glue bench, the range bench and single nl runs at tt were clean with the
-  held latch nodes. The run's EQ was not saved, so which flag rose is not known. Open.
+  of an EQ. A copy of the nl deck that also saved the clip detector's nodes (tt, the bench's own
+  loop over the first three points, then that point alone) gave the same event at 407.486 us,
+  7.5 us into phase A: flop H's master node went from 0 to 1.68 V in one accepted step of 8 ns
+  after a rejected 20 ns step, with Q low, the flop's clocks steady and nothing else moving. The
+  copy run earlier the same day had missed it because build/layout/ca_core.gds was older than
+  the inputs' booster change, so the netlist differed from CI's. Cause: a latch whose keeper can
+  turn its node over within one time step has a second solution at every step, and ngspice can
+  land on it. The 18 fF on the node only makes that rarer, because a keeper of 0.42/0.15 devices
+  still moves it by volts in 20 ns. Fix: the clip detector holds its flags on nodes with no
+  keeper. HB is /Q sampled by a transmission gate that shuts at the CK rise, and S is set by the
+  pulse and cleared only after P has ended, so both are read while P is high and neither can
+  settle anywhere else. Each sits on a 50 fF MIM, and the gates and stacks that touch them use
+  L = 1 to keep leakage small: over the glue bench at fast (ff, 85 C) HB and S stay within 0.12 V
+  of their rails during P, and the glue's supply current fell from 1.14 to 0.86 uA there. The
+  same deck at tt then gave no EQ (runs eqs and glue of 2026-12-23).
 
 ## Row benches' bias
 
