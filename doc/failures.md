@@ -552,6 +552,11 @@ schematics, ca_core extracted. The bench holds no comparator and no glue.
   L = 1 to keep leakage small: over the glue bench at fast (ff, 85 C) HB and S stay within 0.12 V
   of their rails during P, and the glue's supply current fell from 1.14 to 0.86 uA there. The
   same deck at tt then gave no EQ (runs eqs and glue of 2026-12-23).
+- **The self-test mux's flop had the same hazard.** Its latches held with 0.42/0.15 feedback
+  inverters, and one such jump had already explained a bad seed of the offset bench. Fix: master
+  and slave are sampled nodes on 50 fF with L = 1 gates and no feedback, each holding for half a
+  period while TEST is static. The stmux bench at tt, slow and fast still switches at the CK rise
+  at 120 us, with VS and VT held within 0.02 mV of VTOP (run stmux of 2026-12-23).
 
 ## Row benches' bias
 
