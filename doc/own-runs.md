@@ -87,6 +87,9 @@ date.
 | over-range, as above | 8.5 us | 14.47, 14.01, 13.83, 13.78, 13.74, 13.73 | +0.11 us (0.6 % FS) |
 | below range, as above | 8.5 us | 14.51, 14.02, 13.84, 13.78, 13.74, 13.75 | +0.11 us (0.6 % FS) |
 | CK stopped low 50 to 250 us | 8.5 us | 20.59, 19.19, 17.87, 15.92 | +4.1 us after 3, +2.2 us after 4 |
+| below range, as above, sampled flags | 8.5 us | 12.21, 12.93, 13.19, 13.30, 13.34 | -0.16 us (0.9 % FS) |
+| over-range, as above, sampled flags | 8.5 us | 12.10, 12.89, 13.18, 13.29, 13.33 | -0.17 us (1.0 % FS) |
+| CK stopped low 50 to 250 us, sampled flags | 8.5 us | none, 14.11, 16.71, 15.35 | +2.0 us after 3 |
 
 The settled width in these runs is about 13.73 us. With the long EQ, the vd that an equalised
 phase A leaves at the CK fall is near what a mid-range width needs, so the first pulse after a
@@ -94,8 +97,12 @@ range fault is 0.75 us long instead of about 6 us, and the third is within 1 % F
 the range the first error is larger. A hand estimate from the first cut's phase slopes gives
 about +3.9 us at dC = 0 and -1.8 us at full scale, which at a decay of 0.42 a period still leaves
 about 0.3 us (1.7 % FS) after three periods at dC = 0. Those cases were not run.
-A stopped CK sets no flag, because neither flop is clocked while CK is low, so no EQ follows the
-restart and vd climbs back from the rail at the loop's own pace.
+A stopped CK set no flag with the flops, because neither was clocked while CK was low, so no EQ
+followed the restart and vd climbed back from the rail at the loop's own pace. The rows marked
+sampled flags were run on 2026-12-23 after the clip detector moved to sampled nodes, with the
+current amplifier, drawn core and blocks of that date (settled width 13.35 us). After the CK stop
+the first phase B has no pulse, EQ fires at the next CK rise, and the widths then overshoot while
+the ramp's servo recovers, so the loop is still 2.0 us off after three periods.
 
 ## Comparator (`make comp`)
 
