@@ -13,7 +13,7 @@
 * so the switch adds under 10 ns of lag into the sensor and 1 pF of pin (limit 20 ns).
 * The gates that hold a node at VTOP carry no signal current, so they are small.
 * The MIM pair: 2 fF/um2, square plates 12.04 um (145 um2) and 9.75 um (95 um2).
-* No static current but the leakage.
+* No static current but the flop's leakage.
 *
 * No departure from doc/blocks.md.
 
@@ -25,20 +25,25 @@ XI1P ckb CK  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.
 XI2N ckd ckb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; CK, buffered
 XI2P ckd ckb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  ; CK, buffered
 
-* ---- master and slave: sampled nodes, no keepers ----
-* Each node holds for half a period at most, on a 50 fF MIM, and TEST is static between edges. A
-* keeper that can turn a node over within one 20 ns step lets ngspice settle the latch in its
-* other state (doc/failures.md), so none is used. L = 1 gates keep the leakage low at ff and 85 C.
-XT1N m1 ckb TEST VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42    ; master gate, open while CK = 0
-XT1P m1 ckd TEST VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XCM1 m1 VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XM1N m2 m1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; master inverter
-XM1P m2 m1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XT3N s1 ckd m2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42      ; slave gate, open while CK = 1
-XT3P s1 ckb m2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XCS1 s1 VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* ---- master latch: transparent while CK = 0 ----
+XT1N m1 ckb TEST VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; input gate
+XT1P m1 ckd TEST VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; input gate
+XM1N m2 m1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42    ; master inverter
+XM1P m2 m1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26    ; master inverter
+XM2N m3 m2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42    ; master feedback inverter
+XM2P m3 m2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42    ; master feedback inverter, weak
+XT2N m1 ckd m3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42    ; feedback gate: holds while CK = 1
+XT2P m1 ckb m3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42    ; feedback gate
+
+* ---- slave latch: transparent while CK = 1 ----
+XT3N s1 ckd m2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42    ; slave input gate
+XT3P s1 ckb m2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42    ; slave input gate
 XS1N q  s1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42    ; slave inverter: Q
-XS1P q  s1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XS1P q  s1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26    ; slave inverter
+XS2N s3 q  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42    ; slave feedback inverter
+XS2P s3 q  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42    ; slave feedback inverter, weak
+XT4N s1 ckb s3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42    ; slave feedback gate: holds while CK = 0
+XT4P s1 ckd s3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42    ; slave feedback gate
 
 * ---- switch drivers ----
 XD1N qb q  VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26    ; QB driver: four gates of the switches
