@@ -551,20 +551,19 @@ schematics, ca_core extracted. The bench holds no comparator and no glue.
   settle anywhere else. Each sits on a 50 fF MIM, and the gates and stacks that touch them use
   L = 1 to keep leakage small: over the glue bench at fast (ff, 85 C) HB and S stay within 0.12 V
   of their rails during P, and the glue's supply current fell from 1.14 to 0.86 uA there. The
-<<<<<<< HEAD
   same deck at tt then gave no EQ (runs eqs and glue of 2026-12-23). The nl bench at tt and slow
   after the change had no EQ in any of its ten points: pedestal 4.782 and 4.684 us, span 17.323
   and 15.339 us, nonlinearity 0.53 and 0.30 % FS, settling 3.1 and 9.7 ns (run nl of 2026-12-23,
   extracted core). At slow the pulse at dC = 0 still wanders by about 15 ns from period to
   period, so its settling figure sits close to the 10 ns rule.
-- **The self-test mux's flop had the same hazard.** Its latches held with 0.42/0.15 feedback
-  inverters, and one such jump had already explained a bad seed of the offset bench. Fix: master
-  and slave are sampled nodes on 50 fF with L = 1 gates and no feedback, each holding for half a
-  period while TEST is static. The stmux bench at tt, slow and fast still switches at the CK rise
-  at 120 us, with VS and VT held within 0.02 mV of VTOP (run stmux of 2026-12-23).
-=======
-  same deck at tt then gave no EQ (runs eqs and glue of 2026-12-23).
->>>>>>> parent of 449fd37 (stmux: flop on sampled nodes with no keepers)
+- **Sampled nodes need a state that a transient sets.** The same change was tried on the
+  self-test mux's flop, whose latches hold with 0.42/0.15 feedback inverters (one such jump had
+  already explained a bad seed of the offset bench). Its slave then floated at the operating
+  point while CK was low, settled at 0.81 V by leakage and half opened both mux paths, so the
+  supply bench at slow started 2.2 us from balance (first width 2.51 us against 4.67 settled, run
+  stq of 2026-12-23), and a small-signal bench such as noise would have no defined operating
+  point. The flop keeps its static latches. The clip detector keeps its sampled nodes, because
+  its flags are read only in whole-circuit transients, which set them with .ic.
 
 ## Row benches' bias
 
