@@ -100,7 +100,8 @@ about 0.3 us (1.7 % FS) after three periods at dC = 0. Those cases were not run.
 A stopped CK set no flag with the flops, because neither was clocked while CK was low, so no EQ
 followed the restart and vd climbed back from the rail at the loop's own pace. The rows marked
 sampled flags were run on 2026-12-23 after the clip detector moved to sampled nodes, with the
-current amplifier, drawn core and blocks of that date (settled width 13.35 us). After the CK stop
+current amplifier, drawn core and blocks of that date (settled width 13.35 us), with a version of
+the self-test mux's flop on sampled nodes that was withdrawn afterwards (doc/failures.md). After the CK stop
 the first phase B has no pulse, EQ fires at the next CK rise, and the widths then overshoot while
 the ramp's servo recovers, so the loop is still 2.0 us off after three periods.
 
