@@ -207,10 +207,11 @@ pulses there. Each open case is a row of signoff/pending.
 ===============================
 
 The clip detector's false pulses came from the simulator, not the circuit: ngspice accepted steps
-in which a latch of a few fF landed in its other stable state. The flops were rebuilt with
-non-overlapping phases and clocked keepers, their latch nodes carry 18 fF, flop L looks back over
-the whole phase B, and every simulation runs with chgtol = 1e-17 (doc/failures.md, "Integration
-of revision 2"). The same simulator effect in the self-test mux's flop explained the offset
+in which a latch landed in its other stable state, because its keeper could turn the node over
+within one 20 ns step. Every simulation now runs with chgtol = 1e-17, and the clip detector holds
+its two flags on 50 fF sampled nodes with no keeper, read only while the one-shot P is high
+(doc/failures.md, "Integration of revision 2" and "After the glue rebuild"). The flag for a
+missing pulse looks back over the whole phase B. The same simulator effect in the self-test mux's flop explained the offset
 bench's one bad seed, and the offset bench now settles over ten periods. With these, the nl run at
 tt gives a pedestal of 4.78 us, a span of 17.33 us and -0.53 % FS of nonlinearity, and the
 temperature run at tt 1.02 % FS (single-bench runs of 2026-12-23, extracted ca_core). R15 now
