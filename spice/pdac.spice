@@ -5,19 +5,21 @@
 *   OT    offset trim, offset binary, OT0 the LSB, static pins
 *   IPED  sink at 0.35 to 0.7 V (a summing node of ca, or its dump node, via a switch)
 *
-* Function: Iped = Iu (OT + 1), Iu = 0.021 IM (about 208 pA at GT = 8), so code 16 gives 0.36 IM,
-* 0.5 us less pedestal than the plan's 0.4 IM: the whole circuit adds about +0.35 us at tt that is
-* not in Iped/IM (dI is 0.54 % larger in CK = 1 than in CK = 0, +0.29 us; ca's output
-* conductance, +0.06 us), so two fixed units fewer centre the pedestal at the typical codes. The
-* trim's reach moves by the same two codes (code 0: about -27 % FS, code 31: about +19.5 % FS
-* before that offset). Departure from the plan (doc/failures.md).
+* Function: Iped = Iu (OT + 1), Iu = 0.0218 IM (about 216 pA at GT = 8), so code 16 gives 0.371 IM,
+* about 0.37 us less pedestal than the plan's 0.4 IM. The whole circuit adds about +0.1 us at tt
+* that is not in Iped/IM (ramp and core residues, doc/failures.md), and the core adds more at
+* the fast corner, where the widest pulse must keep its margin to the clip. The trim's reach moves
+* by the same amount (code 0: about -26 % FS, code 31: about +20.5 % FS before that offset).
+* Departure from the plan (doc/failures.md).
 * Since the units hang on IM's own gate line, the gain trim moves IM and Iped together and the
 * pedestal (Iped/IM) stays put.
 *
-* Units: eight of mdac's own unit (nfet_01v8 1/4, the last one 1/8) in series, in the same model
-* bin as mdac's unit; in weak inversion with its low Vds a series stack carries more than L scaling
-* says, so the count was set on the trim bench: Iu = 0.021 IM. (A single 0.42/12 device gave
-* 0.039 IM: narrow-width and bin effects; seven 1/4 in series gave 0.0254 IM.) Each set (1 fixed unit; 1, 2, 4, 8, 16 switched) has
+* Units: a series stack of mdac's own unit (nfet_01v8 1/4) four times and its 1/8 three times. In
+* weak inversion at low Vds a stack does not follow L scaling, and the error moves with corner in
+* opposite directions for the L = 4 and L = 8 bins: stacks of 1/4 alone gave Iped/IM +3.8 % at fast
+* and -3.2 % at slow against tt, seven 1/4 and one 1/8 gave +2.1 % and -1.2 %, and this mix gives
+* -0.8 % and +3.1 % (dacratio runs at DC, IRM 99 nA, ports at 0.5 V). The small fall at fast offsets
+* part of the core's residue there. Each set (1 fixed unit; 1, 2, 4, 8, 16 switched) has
 * its own lvt cascode at the current density of mdac's cascodes, so the bottoms sit at mdac's V(Y)
 * and the ratio holds over 0.35 to 0.7 V at IPED. The switches sit at the top of each set (drain
 * side, std Vt, L = 1, two in series): an off set's cascode pulls the stack's bottom to ~0 V, and
@@ -30,280 +32,248 @@
 .subckt pdac VDD VSS IMU OT0 OT1 OT2 OT3 OT4 IPED
 
 * ---- set F: 1 unit always on (the +1 of Iped = Iu (OT + 1)) ----
-XPF_0_0 YPF IMU SF_0_1 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit: 8 in series of mdac's unit 1/4 (the last 1/8): 0.021 IM, measured
+XPF_0_0 YPF IMU SF_0_1 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit: 1/4 four times, then 1/8 three times, in series: 0.0218 IM, measured
 XPF_0_1 SF_0_1 IMU SF_0_2 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XPF_0_2 SF_0_2 IMU SF_0_3 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XPF_0_3 SF_0_3 IMU SF_0_4 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XPF_0_4 SF_0_4 IMU SF_0_5 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XPF_0_5 SF_0_5 IMU SF_0_6 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XPF_0_6 SF_0_6 IMU SF_0_7 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XPF_0_7 SF_0_7 IMU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XPF_0_4 SF_0_4 IMU SF_0_5 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XPF_0_5 SF_0_5 IMU SF_0_6 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XPF_0_6 SF_0_6 IMU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XCPF IPED IMU YPF VSS sky130_fd_pr__nfet_01v8_lvt w=0.86 l=6 ad=0.2494 as=0.2494 pd=2.3 ps=2.3  ; set cascode, W/L = 4 x the set's, as in mdac
 * ---- set 0: 1 unit(s), on while OT0 = 1 ----
-XP0_0_0 YP0 IMU S0_0_1 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit: 8 in series of mdac's unit 1/4 (the last 1/8): 0.021 IM, measured
+XP0_0_0 YP0 IMU S0_0_1 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit
 XP0_0_1 S0_0_1 IMU S0_0_2 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XP0_0_2 S0_0_2 IMU S0_0_3 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XP0_0_3 S0_0_3 IMU S0_0_4 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP0_0_4 S0_0_4 IMU S0_0_5 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP0_0_5 S0_0_5 IMU S0_0_6 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP0_0_6 S0_0_6 IMU S0_0_7 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP0_0_7 S0_0_7 IMU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP0_0_4 S0_0_4 IMU S0_0_5 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP0_0_5 S0_0_5 IMU S0_0_6 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP0_0_6 S0_0_6 IMU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XCP0 ZP0 IMU YP0 VSS sky130_fd_pr__nfet_01v8_lvt w=0.86 l=6 ad=0.2494 as=0.2494 pd=2.3 ps=2.3  ; set cascode, W/L = 4 x the set's, as in mdac
 XSP0 IPED OT0 WP0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; set switch at the top, upper half: std Vt, L = 1
 XSQ0 WP0 OT0 ZP0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; lower half: the stack's middle node rises when off, so the upper half sees Vgs < 0 (16 pA -> few pA at ff 85 C)
 * ---- set 1: 2 unit(s), on while OT1 = 1 ----
-XP1_0_0 YP1 IMU S1_0_1 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit: 8 in series of mdac's unit 1/4 (the last 1/8): 0.021 IM, measured
+XP1_0_0 YP1 IMU S1_0_1 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit
 XP1_0_1 S1_0_1 IMU S1_0_2 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XP1_0_2 S1_0_2 IMU S1_0_3 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XP1_0_3 S1_0_3 IMU S1_0_4 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP1_0_4 S1_0_4 IMU S1_0_5 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP1_0_5 S1_0_5 IMU S1_0_6 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP1_0_6 S1_0_6 IMU S1_0_7 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP1_0_7 S1_0_7 IMU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP1_0_4 S1_0_4 IMU S1_0_5 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP1_0_5 S1_0_5 IMU S1_0_6 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP1_0_6 S1_0_6 IMU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XP1_1_0 YP1 IMU S1_1_1 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit
 XP1_1_1 S1_1_1 IMU S1_1_2 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XP1_1_2 S1_1_2 IMU S1_1_3 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XP1_1_3 S1_1_3 IMU S1_1_4 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP1_1_4 S1_1_4 IMU S1_1_5 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP1_1_5 S1_1_5 IMU S1_1_6 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP1_1_6 S1_1_6 IMU S1_1_7 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP1_1_7 S1_1_7 IMU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP1_1_4 S1_1_4 IMU S1_1_5 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP1_1_5 S1_1_5 IMU S1_1_6 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP1_1_6 S1_1_6 IMU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XCP1 ZP1 IMU YP1 VSS sky130_fd_pr__nfet_01v8_lvt w=1.71 l=6 ad=0.4959 as=0.4959 pd=4 ps=4  ; set cascode, W/L = 4 x the set's, as in mdac
 XSP1 IPED OT1 WP1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; set switch at the top, upper half: std Vt, L = 1
 XSQ1 WP1 OT1 ZP1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; lower half: the stack's middle node rises when off, so the upper half sees Vgs < 0 (16 pA -> few pA at ff 85 C)
 * ---- set 2: 4 unit(s), on while OT2 = 1 ----
-XP2_0_0 YP2 IMU S2_0_1 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit: 8 in series of mdac's unit 1/4 (the last 1/8): 0.021 IM, measured
+XP2_0_0 YP2 IMU S2_0_1 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit
 XP2_0_1 S2_0_1 IMU S2_0_2 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XP2_0_2 S2_0_2 IMU S2_0_3 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XP2_0_3 S2_0_3 IMU S2_0_4 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP2_0_4 S2_0_4 IMU S2_0_5 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP2_0_5 S2_0_5 IMU S2_0_6 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP2_0_6 S2_0_6 IMU S2_0_7 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP2_0_7 S2_0_7 IMU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP2_0_4 S2_0_4 IMU S2_0_5 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP2_0_5 S2_0_5 IMU S2_0_6 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP2_0_6 S2_0_6 IMU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XP2_1_0 YP2 IMU S2_1_1 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit
 XP2_1_1 S2_1_1 IMU S2_1_2 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XP2_1_2 S2_1_2 IMU S2_1_3 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XP2_1_3 S2_1_3 IMU S2_1_4 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP2_1_4 S2_1_4 IMU S2_1_5 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP2_1_5 S2_1_5 IMU S2_1_6 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP2_1_6 S2_1_6 IMU S2_1_7 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP2_1_7 S2_1_7 IMU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP2_1_4 S2_1_4 IMU S2_1_5 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP2_1_5 S2_1_5 IMU S2_1_6 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP2_1_6 S2_1_6 IMU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XP2_2_0 YP2 IMU S2_2_1 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit
 XP2_2_1 S2_2_1 IMU S2_2_2 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XP2_2_2 S2_2_2 IMU S2_2_3 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XP2_2_3 S2_2_3 IMU S2_2_4 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP2_2_4 S2_2_4 IMU S2_2_5 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP2_2_5 S2_2_5 IMU S2_2_6 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP2_2_6 S2_2_6 IMU S2_2_7 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP2_2_7 S2_2_7 IMU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP2_2_4 S2_2_4 IMU S2_2_5 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP2_2_5 S2_2_5 IMU S2_2_6 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP2_2_6 S2_2_6 IMU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XP2_3_0 YP2 IMU S2_3_1 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit
 XP2_3_1 S2_3_1 IMU S2_3_2 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XP2_3_2 S2_3_2 IMU S2_3_3 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XP2_3_3 S2_3_3 IMU S2_3_4 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP2_3_4 S2_3_4 IMU S2_3_5 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP2_3_5 S2_3_5 IMU S2_3_6 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP2_3_6 S2_3_6 IMU S2_3_7 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP2_3_7 S2_3_7 IMU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP2_3_4 S2_3_4 IMU S2_3_5 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP2_3_5 S2_3_5 IMU S2_3_6 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP2_3_6 S2_3_6 IMU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XCP2 ZP2 IMU YP2 VSS sky130_fd_pr__nfet_01v8_lvt w=3.43 l=6 ad=0.9947 as=0.9947 pd=7.44 ps=7.44  ; set cascode, W/L = 4 x the set's, as in mdac
 XSP2 IPED OT2 WP2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; set switch at the top, upper half: std Vt, L = 1
 XSQ2 WP2 OT2 ZP2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; lower half: the stack's middle node rises when off, so the upper half sees Vgs < 0 (16 pA -> few pA at ff 85 C)
 * ---- set 3: 8 unit(s), on while OT3 = 1 ----
-XP3_0_0 YP3 IMU S3_0_1 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit: 8 in series of mdac's unit 1/4 (the last 1/8): 0.021 IM, measured
+XP3_0_0 YP3 IMU S3_0_1 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit
 XP3_0_1 S3_0_1 IMU S3_0_2 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XP3_0_2 S3_0_2 IMU S3_0_3 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XP3_0_3 S3_0_3 IMU S3_0_4 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP3_0_4 S3_0_4 IMU S3_0_5 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP3_0_5 S3_0_5 IMU S3_0_6 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP3_0_6 S3_0_6 IMU S3_0_7 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP3_0_7 S3_0_7 IMU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP3_0_4 S3_0_4 IMU S3_0_5 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP3_0_5 S3_0_5 IMU S3_0_6 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP3_0_6 S3_0_6 IMU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XP3_1_0 YP3 IMU S3_1_1 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit
 XP3_1_1 S3_1_1 IMU S3_1_2 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XP3_1_2 S3_1_2 IMU S3_1_3 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XP3_1_3 S3_1_3 IMU S3_1_4 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP3_1_4 S3_1_4 IMU S3_1_5 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP3_1_5 S3_1_5 IMU S3_1_6 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP3_1_6 S3_1_6 IMU S3_1_7 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP3_1_7 S3_1_7 IMU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP3_1_4 S3_1_4 IMU S3_1_5 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP3_1_5 S3_1_5 IMU S3_1_6 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP3_1_6 S3_1_6 IMU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XP3_2_0 YP3 IMU S3_2_1 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit
 XP3_2_1 S3_2_1 IMU S3_2_2 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XP3_2_2 S3_2_2 IMU S3_2_3 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XP3_2_3 S3_2_3 IMU S3_2_4 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP3_2_4 S3_2_4 IMU S3_2_5 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP3_2_5 S3_2_5 IMU S3_2_6 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP3_2_6 S3_2_6 IMU S3_2_7 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP3_2_7 S3_2_7 IMU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP3_2_4 S3_2_4 IMU S3_2_5 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP3_2_5 S3_2_5 IMU S3_2_6 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP3_2_6 S3_2_6 IMU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XP3_3_0 YP3 IMU S3_3_1 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit
 XP3_3_1 S3_3_1 IMU S3_3_2 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XP3_3_2 S3_3_2 IMU S3_3_3 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XP3_3_3 S3_3_3 IMU S3_3_4 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP3_3_4 S3_3_4 IMU S3_3_5 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP3_3_5 S3_3_5 IMU S3_3_6 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP3_3_6 S3_3_6 IMU S3_3_7 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP3_3_7 S3_3_7 IMU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP3_3_4 S3_3_4 IMU S3_3_5 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP3_3_5 S3_3_5 IMU S3_3_6 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP3_3_6 S3_3_6 IMU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XP3_4_0 YP3 IMU S3_4_1 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit
 XP3_4_1 S3_4_1 IMU S3_4_2 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XP3_4_2 S3_4_2 IMU S3_4_3 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XP3_4_3 S3_4_3 IMU S3_4_4 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP3_4_4 S3_4_4 IMU S3_4_5 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP3_4_5 S3_4_5 IMU S3_4_6 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP3_4_6 S3_4_6 IMU S3_4_7 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP3_4_7 S3_4_7 IMU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP3_4_4 S3_4_4 IMU S3_4_5 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP3_4_5 S3_4_5 IMU S3_4_6 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP3_4_6 S3_4_6 IMU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XP3_5_0 YP3 IMU S3_5_1 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit
 XP3_5_1 S3_5_1 IMU S3_5_2 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XP3_5_2 S3_5_2 IMU S3_5_3 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XP3_5_3 S3_5_3 IMU S3_5_4 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP3_5_4 S3_5_4 IMU S3_5_5 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP3_5_5 S3_5_5 IMU S3_5_6 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP3_5_6 S3_5_6 IMU S3_5_7 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP3_5_7 S3_5_7 IMU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP3_5_4 S3_5_4 IMU S3_5_5 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP3_5_5 S3_5_5 IMU S3_5_6 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP3_5_6 S3_5_6 IMU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XP3_6_0 YP3 IMU S3_6_1 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit
 XP3_6_1 S3_6_1 IMU S3_6_2 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XP3_6_2 S3_6_2 IMU S3_6_3 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XP3_6_3 S3_6_3 IMU S3_6_4 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP3_6_4 S3_6_4 IMU S3_6_5 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP3_6_5 S3_6_5 IMU S3_6_6 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP3_6_6 S3_6_6 IMU S3_6_7 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP3_6_7 S3_6_7 IMU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP3_6_4 S3_6_4 IMU S3_6_5 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP3_6_5 S3_6_5 IMU S3_6_6 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP3_6_6 S3_6_6 IMU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XP3_7_0 YP3 IMU S3_7_1 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit
 XP3_7_1 S3_7_1 IMU S3_7_2 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XP3_7_2 S3_7_2 IMU S3_7_3 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XP3_7_3 S3_7_3 IMU S3_7_4 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP3_7_4 S3_7_4 IMU S3_7_5 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP3_7_5 S3_7_5 IMU S3_7_6 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP3_7_6 S3_7_6 IMU S3_7_7 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP3_7_7 S3_7_7 IMU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP3_7_4 S3_7_4 IMU S3_7_5 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP3_7_5 S3_7_5 IMU S3_7_6 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP3_7_6 S3_7_6 IMU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XCP3 ZP3 IMU YP3 VSS sky130_fd_pr__nfet_01v8_lvt w=6.86 l=6 ad=1.989 as=1.989 pd=14.3 ps=14.3  ; set cascode, W/L = 4 x the set's, as in mdac
 XSP3 IPED OT3 WP3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; set switch at the top, upper half: std Vt, L = 1
 XSQ3 WP3 OT3 ZP3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; lower half: the stack's middle node rises when off, so the upper half sees Vgs < 0 (16 pA -> few pA at ff 85 C)
 * ---- set 4: 16 unit(s), on while OT4 = 1 ----
-XP4_0_0 YP4 IMU S4_0_1 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit: 8 in series of mdac's unit 1/4 (the last 1/8): 0.021 IM, measured
+XP4_0_0 YP4 IMU S4_0_1 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit
 XP4_0_1 S4_0_1 IMU S4_0_2 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XP4_0_2 S4_0_2 IMU S4_0_3 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XP4_0_3 S4_0_3 IMU S4_0_4 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP4_0_4 S4_0_4 IMU S4_0_5 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP4_0_5 S4_0_5 IMU S4_0_6 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP4_0_6 S4_0_6 IMU S4_0_7 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP4_0_7 S4_0_7 IMU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP4_0_4 S4_0_4 IMU S4_0_5 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP4_0_5 S4_0_5 IMU S4_0_6 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP4_0_6 S4_0_6 IMU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XP4_1_0 YP4 IMU S4_1_1 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit
 XP4_1_1 S4_1_1 IMU S4_1_2 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XP4_1_2 S4_1_2 IMU S4_1_3 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XP4_1_3 S4_1_3 IMU S4_1_4 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP4_1_4 S4_1_4 IMU S4_1_5 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP4_1_5 S4_1_5 IMU S4_1_6 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP4_1_6 S4_1_6 IMU S4_1_7 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP4_1_7 S4_1_7 IMU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP4_1_4 S4_1_4 IMU S4_1_5 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP4_1_5 S4_1_5 IMU S4_1_6 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP4_1_6 S4_1_6 IMU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XP4_2_0 YP4 IMU S4_2_1 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit
 XP4_2_1 S4_2_1 IMU S4_2_2 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XP4_2_2 S4_2_2 IMU S4_2_3 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XP4_2_3 S4_2_3 IMU S4_2_4 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP4_2_4 S4_2_4 IMU S4_2_5 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP4_2_5 S4_2_5 IMU S4_2_6 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP4_2_6 S4_2_6 IMU S4_2_7 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP4_2_7 S4_2_7 IMU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP4_2_4 S4_2_4 IMU S4_2_5 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP4_2_5 S4_2_5 IMU S4_2_6 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP4_2_6 S4_2_6 IMU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XP4_3_0 YP4 IMU S4_3_1 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit
 XP4_3_1 S4_3_1 IMU S4_3_2 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XP4_3_2 S4_3_2 IMU S4_3_3 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XP4_3_3 S4_3_3 IMU S4_3_4 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP4_3_4 S4_3_4 IMU S4_3_5 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP4_3_5 S4_3_5 IMU S4_3_6 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP4_3_6 S4_3_6 IMU S4_3_7 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP4_3_7 S4_3_7 IMU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP4_3_4 S4_3_4 IMU S4_3_5 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP4_3_5 S4_3_5 IMU S4_3_6 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP4_3_6 S4_3_6 IMU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XP4_4_0 YP4 IMU S4_4_1 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit
 XP4_4_1 S4_4_1 IMU S4_4_2 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XP4_4_2 S4_4_2 IMU S4_4_3 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XP4_4_3 S4_4_3 IMU S4_4_4 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP4_4_4 S4_4_4 IMU S4_4_5 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP4_4_5 S4_4_5 IMU S4_4_6 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP4_4_6 S4_4_6 IMU S4_4_7 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP4_4_7 S4_4_7 IMU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP4_4_4 S4_4_4 IMU S4_4_5 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP4_4_5 S4_4_5 IMU S4_4_6 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP4_4_6 S4_4_6 IMU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XP4_5_0 YP4 IMU S4_5_1 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit
 XP4_5_1 S4_5_1 IMU S4_5_2 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XP4_5_2 S4_5_2 IMU S4_5_3 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XP4_5_3 S4_5_3 IMU S4_5_4 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP4_5_4 S4_5_4 IMU S4_5_5 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP4_5_5 S4_5_5 IMU S4_5_6 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP4_5_6 S4_5_6 IMU S4_5_7 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP4_5_7 S4_5_7 IMU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP4_5_4 S4_5_4 IMU S4_5_5 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP4_5_5 S4_5_5 IMU S4_5_6 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP4_5_6 S4_5_6 IMU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XP4_6_0 YP4 IMU S4_6_1 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit
 XP4_6_1 S4_6_1 IMU S4_6_2 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XP4_6_2 S4_6_2 IMU S4_6_3 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XP4_6_3 S4_6_3 IMU S4_6_4 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP4_6_4 S4_6_4 IMU S4_6_5 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP4_6_5 S4_6_5 IMU S4_6_6 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP4_6_6 S4_6_6 IMU S4_6_7 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP4_6_7 S4_6_7 IMU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP4_6_4 S4_6_4 IMU S4_6_5 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP4_6_5 S4_6_5 IMU S4_6_6 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP4_6_6 S4_6_6 IMU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XP4_7_0 YP4 IMU S4_7_1 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit
 XP4_7_1 S4_7_1 IMU S4_7_2 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XP4_7_2 S4_7_2 IMU S4_7_3 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XP4_7_3 S4_7_3 IMU S4_7_4 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP4_7_4 S4_7_4 IMU S4_7_5 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP4_7_5 S4_7_5 IMU S4_7_6 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP4_7_6 S4_7_6 IMU S4_7_7 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP4_7_7 S4_7_7 IMU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP4_7_4 S4_7_4 IMU S4_7_5 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP4_7_5 S4_7_5 IMU S4_7_6 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP4_7_6 S4_7_6 IMU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XP4_8_0 YP4 IMU S4_8_1 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit
 XP4_8_1 S4_8_1 IMU S4_8_2 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XP4_8_2 S4_8_2 IMU S4_8_3 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XP4_8_3 S4_8_3 IMU S4_8_4 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP4_8_4 S4_8_4 IMU S4_8_5 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP4_8_5 S4_8_5 IMU S4_8_6 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP4_8_6 S4_8_6 IMU S4_8_7 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP4_8_7 S4_8_7 IMU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP4_8_4 S4_8_4 IMU S4_8_5 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP4_8_5 S4_8_5 IMU S4_8_6 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP4_8_6 S4_8_6 IMU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XP4_9_0 YP4 IMU S4_9_1 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit
 XP4_9_1 S4_9_1 IMU S4_9_2 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XP4_9_2 S4_9_2 IMU S4_9_3 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XP4_9_3 S4_9_3 IMU S4_9_4 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP4_9_4 S4_9_4 IMU S4_9_5 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP4_9_5 S4_9_5 IMU S4_9_6 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP4_9_6 S4_9_6 IMU S4_9_7 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP4_9_7 S4_9_7 IMU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP4_9_4 S4_9_4 IMU S4_9_5 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP4_9_5 S4_9_5 IMU S4_9_6 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP4_9_6 S4_9_6 IMU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XP4_10_0 YP4 IMU S4_10_1 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit
 XP4_10_1 S4_10_1 IMU S4_10_2 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XP4_10_2 S4_10_2 IMU S4_10_3 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XP4_10_3 S4_10_3 IMU S4_10_4 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP4_10_4 S4_10_4 IMU S4_10_5 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP4_10_5 S4_10_5 IMU S4_10_6 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP4_10_6 S4_10_6 IMU S4_10_7 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP4_10_7 S4_10_7 IMU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP4_10_4 S4_10_4 IMU S4_10_5 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP4_10_5 S4_10_5 IMU S4_10_6 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP4_10_6 S4_10_6 IMU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XP4_11_0 YP4 IMU S4_11_1 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit
 XP4_11_1 S4_11_1 IMU S4_11_2 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XP4_11_2 S4_11_2 IMU S4_11_3 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XP4_11_3 S4_11_3 IMU S4_11_4 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP4_11_4 S4_11_4 IMU S4_11_5 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP4_11_5 S4_11_5 IMU S4_11_6 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP4_11_6 S4_11_6 IMU S4_11_7 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP4_11_7 S4_11_7 IMU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP4_11_4 S4_11_4 IMU S4_11_5 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP4_11_5 S4_11_5 IMU S4_11_6 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP4_11_6 S4_11_6 IMU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XP4_12_0 YP4 IMU S4_12_1 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit
 XP4_12_1 S4_12_1 IMU S4_12_2 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XP4_12_2 S4_12_2 IMU S4_12_3 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XP4_12_3 S4_12_3 IMU S4_12_4 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP4_12_4 S4_12_4 IMU S4_12_5 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP4_12_5 S4_12_5 IMU S4_12_6 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP4_12_6 S4_12_6 IMU S4_12_7 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP4_12_7 S4_12_7 IMU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP4_12_4 S4_12_4 IMU S4_12_5 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP4_12_5 S4_12_5 IMU S4_12_6 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP4_12_6 S4_12_6 IMU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XP4_13_0 YP4 IMU S4_13_1 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit
 XP4_13_1 S4_13_1 IMU S4_13_2 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XP4_13_2 S4_13_2 IMU S4_13_3 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XP4_13_3 S4_13_3 IMU S4_13_4 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP4_13_4 S4_13_4 IMU S4_13_5 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP4_13_5 S4_13_5 IMU S4_13_6 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP4_13_6 S4_13_6 IMU S4_13_7 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP4_13_7 S4_13_7 IMU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP4_13_4 S4_13_4 IMU S4_13_5 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP4_13_5 S4_13_5 IMU S4_13_6 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP4_13_6 S4_13_6 IMU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XP4_14_0 YP4 IMU S4_14_1 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit
 XP4_14_1 S4_14_1 IMU S4_14_2 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XP4_14_2 S4_14_2 IMU S4_14_3 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XP4_14_3 S4_14_3 IMU S4_14_4 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP4_14_4 S4_14_4 IMU S4_14_5 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP4_14_5 S4_14_5 IMU S4_14_6 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP4_14_6 S4_14_6 IMU S4_14_7 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP4_14_7 S4_14_7 IMU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP4_14_4 S4_14_4 IMU S4_14_5 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP4_14_5 S4_14_5 IMU S4_14_6 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP4_14_6 S4_14_6 IMU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XP4_15_0 YP4 IMU S4_15_1 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit
 XP4_15_1 S4_15_1 IMU S4_15_2 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XP4_15_2 S4_15_2 IMU S4_15_3 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XP4_15_3 S4_15_3 IMU S4_15_4 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP4_15_4 S4_15_4 IMU S4_15_5 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP4_15_5 S4_15_5 IMU S4_15_6 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP4_15_6 S4_15_6 IMU S4_15_7 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
-XP4_15_7 S4_15_7 IMU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP4_15_4 S4_15_4 IMU S4_15_5 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP4_15_5 S4_15_5 IMU S4_15_6 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
+XP4_15_6 S4_15_6 IMU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; pdac unit, in series
 XCP4 ZP4 IMU YP4 VSS sky130_fd_pr__nfet_01v8_lvt w=13.71 l=6 ad=3.976 as=3.976 pd=28 ps=28  ; set cascode, W/L = 4 x the set's, as in mdac
 XSP4 IPED OT4 WP4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; set switch at the top, upper half: std Vt, L = 1
 XSQ4 WP4 OT4 ZP4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; lower half: the stack's middle node rises when off, so the upper half sees Vgs < 0 (16 pA -> few pA at ff 85 C)

@@ -84,6 +84,7 @@ XCR9  vr VSS sky130_fd_pr__cap_mim_m3_1 w=14.10 l=14.10                         
 XMH   pc vpr VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58        ; 2.5 Iramp (ten master units): rise at 1.5 Iramp, top reached in 2/3 of the half
 XMHF  pc vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58          ; IB/4 floor: the ramp still rises when Iramp is near zero
 XMHS  vr CKB pc VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58        ; switch: into VR while CK = 1, off while CK = 0; standard Vt (an lvt switch leaked into VR at ff 85 C)
+XMHD  VSS CK pc VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58        ; XMHS's twin to VSS while CK = 0: PC stays near one Vsg, so XMH never leaves saturation
 XMCL  ncl vcl vr vr sky130_fd_pr__pfet_01v8_lvt w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58      ; clamp: 2.4 x MPL for about 2.4 x its current (1.5 Iramp + IB/4), so VR stops near VTOP
 XMCS  ncl CK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   ; opens the clamp in CK = 0: no leak during the fall
 
@@ -136,10 +137,13 @@ XMQC  IDI vcn nq VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58
 XCP   vrp VSS sky130_fd_pr__cap_mim_m3_1 w=14.10 l=14.10                                          ; Crep: one Cramp unit (0.398 pF MIM); with its gates and junctions it is a tenth of Cramp with rbuf's input
 XMX1  nx vnd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; replica discharge: one unit = Iramp / 4
 XMXC  nxc vcn nx VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58      ; its cascode
-XMXS  vrp CKB nxc VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; steered into the replica while CK = 0
+XMXS  vrp CKB nxs VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; steered into the replica while CK = 0
+XMXS2 nxs kd nxc VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   ; and only until the replica crosses VLO
 XMXD  VDD CK nxc VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42       ; and to VDD while CK = 1, so the clamp carries the charge current alone (standard Vt)
+XMXD2 VDD dn nxc VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42       ; or once it has crossed: run down to VSS, the unit fell into triode and kicked VND at each CK rise
 XMYH  py vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58        ; replica charge IB/2, MPL's current: the clamp then sits exactly at VTOP
 XMYS  vrp CKB py VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42      ; switch: charge while CK = 1 (standard Vt: no leak into the replica)
+XMYD  VSS CK py VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42       ; its twin to VSS while CK = 0, so XMYH stays saturated and VBP quiet
 XMYC  nyc vcl vrp vrp sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; replica clamp: MPL's twin at MPL's current
 XMYCS nyc CK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; opened in CK = 0
 
