@@ -2,13 +2,14 @@
 *
 * Cramp (ten 0.398 pF MIM units, 3.98 pF, plus rbuf's input: Cramp' = 4.14 pF at tt) on node VR. CK = 1: a charge current of 2.5 Iramp + IB/4
 * flows into VR while Iramp is always drawn out, so VR rises at about 1.5 Iramp to a clamp near
-* VTOP; CK = 0: the charge current is off and VR falls at Iramp for the whole half period, so the
+* VTOP; CK = 0: the charge current is steered to VSS and VR falls at Iramp for the whole half period, so the
 * swing is dVs = Iramp (T/2) / Cramp' (the gain rests on Cramp', so the MIM is sized for it).
 *
 * Servo (sets Iramp so that dVs = 0.6 V at every corner):
 *   Replica: Crep, one unit of Cramp's ten, is discharged in CK = 0 by Iramp / 4 (one NMOS unit of
 *   the four that discharge Cramp) from the top level, and recharged and clamped there in CK = 1
-*   (its discharge unit is steered to VDD meanwhile). It crosses VLO = VTOP - dV after
+*   (its discharge unit is steered to VDD meanwhile, and again once Vrep has crossed VLO, so the
+*   unit never falls into triode). It crosses VLO = VTOP - dV after
 *   tx = dV Crep' / (Iramp / 4). dV is the Vgs of a long NMOS diode (MZ, 0.42/20) near its
 *   zero-temperature-coefficient density: 0.72 to 0.75 V over tt, ss -40 C and ff 85 C.
 *   Pump, on CH1 during CK = 0 only: down by Idn = IB/16 while Vrep < VLO (PMOS-input comparator),
@@ -46,7 +47,7 @@
 * the NMOS mirror MND -> MS has a cascoded diode, so IRM / I(discharge) = 1.00 at tt and slow.
 *
 * Figures: see doc/own-runs.md (make servo).
-* Budget: about 1.1 uA here at tt plus rbuf (IB_RAMP and IB_BUF are counted in bias).
+* Budget: about 1.3 uA here at tt plus rbuf (IB_RAMP and IB_BUF are counted in bias).
 * Departure from doc/blocks.md: none in ports. VTOP is now VSS-referenced (about 1.1 to 1.2 V),
 * no longer VDD minus a PMOS Vgs.
 
