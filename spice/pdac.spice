@@ -6,9 +6,10 @@
 *   IPED  sink at 0.35 to 0.7 V (a summing node of ca, or its dump node, via a switch)
 *
 * Function: Iped = Iu (OT + 1), Iu = 0.0218 IM (about 216 pA at GT = 8), so code 16 gives 0.371 IM,
-* about 0.37 us less pedestal than the plan's 0.4 IM. The whole circuit adds about +0.1 us at tt
-* that is not in Iped/IM (ramp and core residues, doc/failures.md), and the core adds more at
-* the fast corner, where the widest pulse must keep its margin to the clip. The trim's reach moves
+* about 0.37 us less pedestal than the plan's 0.4 IM. The whole circuit adds about +0.05 us at tt
+* that is not in Iped/IM (dI's asymmetry and the core's residue), and the core adds about 0.3 us
+* more at the fast corner, where the widest pulse must keep its margin to the clip
+* (doc/failures.md, "Fast corner"). The trim's reach moves
 * by the same amount (code 0: about -26 % FS, code 31: about +20.5 % FS before that offset).
 * Departure from the plan (doc/failures.md).
 * Since the units hang on IM's own gate line, the gain trim moves IM and Iped together and the
