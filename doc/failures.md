@@ -335,3 +335,101 @@ Figures from `signoff sim` of benches/noise.sp with the extracted ca_core, at tt
   flop H has taken Q. Glue bench at tt, slow and fast: EQ at 150 and 250 us only, 20 ns of extra
   EQ at most. The start state sets both masters too, since a master left to the operating point
   flagged a clip in the first period (first width 6.78 us against 4.78 us settled, tt, dC = 0).
+
+## Fast corner
+
+Figures in this section come from whole-circuit runs with the extracted core and the other blocks
+schematic, ten periods from the start state, run on 2026-12-23 with `signoff sim`. The diagnosis
+runs are copies of the nl deck in a scratch configuration that also save vd, the mirror diodes
+DP and DN, and the currents at the IDI, IM and IPED ports of ca_core. A charge ledger over the
+last whole period then splits each settled width into the parts of the charge balance:
+0.5 Q_ped(CK = 1) / IM, dI's charge in CK = 1 less that in CK = 0 (0.5 dQ / IM), IM's own
+difference between SIM high and low, the sensor's part dC dVs / IM from the swing of VS, and a
+residue that the current amplifier and its switches set.
+
+- **Pedestal 0.44 us longer at fast than at tt.** The ledger at dC = 0 gives the parts below
+  (ns of width, base design, runs probebase at tt and probe at fast).
+
+  | part | tt | fast | fast - tt |
+  |---|---|---|---|
+  | Iped/IM (pdac) | 4566 | 4674 | +108 |
+  | dI asymmetry (ramp) | 203 | 266 | +64 |
+  | IM asymmetry (ramp through mdac, SIM edges) | -16 | -23 | -7 |
+  | residue of the current amplifier | 32 | 305 | +272 |
+  | settled width | 4784 | 5222 | +438 |
+
+  The comparator's delay and hysteresis (121 and 142 ns, 2.5 and 1.4 mV at tt and fast), CI and
+  the phase-B slope need no term: the ledger closes on the port charges alone, and vd runs the
+  same course at both corners (-169 and -167 mV at the CK rise, +63 and +68 mV at the CK fall).
+  The commutation charge of MODn at the CK edges is part of the residue, but it is nearly the same
+  at both corners (DP - DN at the CK rise less that at the CK fall: 45.5 mV at tt, 41.0 mV at
+  fast), so it does not make the spread. The residue's own +272 ns was not isolated further; it
+  follows the temperature (temp bench below).
+- **The ramp kicked its current lines at each CK edge.** XMH, the 2.5 Iramp charge source on the
+  master line VPR, was switched off in CK = 0, so it fell into triode at every CK fall and came
+  back at every CK rise; VPR stepped by -10 and +8 mV, and IDI rose from 22.4 to 29 nA at the CK
+  rise and took 1 to 2 us to recover (fast, scratch copy of supply_parts). The replica's
+  discharge unit ran Crep down to VSS in the last 10 us of CK = 0, left saturation, and kicked VND
+  by +8 mV at the CK rise. XMYH did the same to VBP by 2 mV. Fix: XMH and XMYH are steered to VSS
+  by twins of their switches, so their drains stay within a few 100 mV and they stay saturated,
+  and the replica's discharge unit is steered to VDD once Vrep has crossed VLO (DN), so Crep stops
+  near VLO. dI's asymmetry at fast fell from 275 to 176 ns with XMH alone and to 53 ns with all
+  three (supply_parts deck), 42 ns in the whole circuit, and IM's from -23 to -15 ns.
+- **Iped/IM moved with the corner.** pdac's unit, seven 1/4 devices and one 1/8 in series, gives
+  Iped/IM 2.1 % more at fast and 1.2 % less at slow than at tt (DC deck: IRM 99 nA, ports at
+  0.5 V), because a weak-inversion stack at low Vds does not follow L scaling, and the L = 4 and
+  L = 8 bins move in opposite directions with corner: stacks of 1/4 alone gave +3.8 and -3.2 %,
+  four 1/8 and one 1/4 gave -4.9 and +9.2 %. Fix: four 1/4 and three 1/8, which gives 0.3709,
+  0.3678 and 0.3825 at tt, fast and slow (-0.8 % at fast, +3.1 % at slow). The slightly lower
+  ratio at fast takes back part of the residue there, and the higher ratio at every corner
+  replaces the pedestal that the ramp's fix removed.
+- **Result of both fixes.** The nl bench after both fixes gives the pedestals below (runs nl at
+  fast and tt; slow was not rerun, and the ledger predicts about 4.85 us there from the parts of
+  the last CI run and the DC ratio). The ramp and DAC parts come from the supply_parts deck at
+  1.8 V and 1.98 V.
+
+  | figure | tt before | tt after | fast before | fast after |
+  |---|---|---|---|---|
+  | pedestal (us) | 4.78 | 4.684 | 5.229 | 4.943 |
+  | span (us) | - | 17.372 | 19.740 | 19.756 |
+  | nonlinearity (% FS) | - | 0.52 | 1.56 | 1.48 |
+  | dI asymmetry part (ns) | 213 | 33 | 275 | 53 |
+  | Iped part (ns) | 4560 | 4636 | 4659 | 4655 |
+
+  At tt the nl run did not finish as a row: its 3FS/4 point took a false equalising pulse in the
+  eighth period (next entry), so the post failed. The tt span and nonlinearity above come from
+  that run's other four points with pwmeas width, and from a probe run of the same design at
+  3FS/4 that settled at 17.622 us without an EQ pulse. The fast pedestal is 157 ns under the 5.1 us aim, and tt keeps only 34 ns above its 4.65 us
+  floor, so about 1 % more Iped/IM at every corner would centre the two. The full-scale pulse at
+  fast now ends 0.30 us before the CK rise.
+- **False equalising pulse at tt, 3FS/4, with the new glue.** EQ rose at a CK rise with Q low
+  all through the preceding phase C (probe run of the base design at tt, dC = 0.2175 pF, 10th
+  period: width 17.77 then 13.96 us; vd reset from -64 mV to 0). The nl run of the changed design
+  took the same kind of event in its 8th period (17.62, then 13.96 us), while a probe of the
+  changed design with more saved nodes did not, so the event depends on the time steps and is not
+  caused by the ramp or pdac changes. It lies in the glue's clip detector (not changed here). Open.
+- **Nonlinearity at fast: the current amplifier remembers where IM sat.** Against a straight
+  line through the middle points, the width at fast gains an excess E that grows as the pulse
+  ends closer to the CK rise: about 18, 85 and 460 ns with 10.1, 5.3 and 0.04 us between OUT's
+  fall and the CK rise, close to 460 ns exp(-t / 3.2 us), so the end-point line tilts and the
+  middle points fall 1.3 to 1.5 % FS below it. Cause: in phase C IM sits in DN, and the mirror
+  diodes move by about 20 mV each way over a few microseconds (the mirrors' pole), so DP - DN at
+  the CK rise is +20 mV after a long phase C and -4 mV after the 40 ns one at full scale. MODn
+  then moves the common-gate drains dx and dr between DP and DN with that difference, and their
+  charge goes to the mirrors. The drawn core puts about 80 fF of wiring on each of dx and dr
+  (extracted netlist), so the step is large: from 3FS/4 to FS the residue rises by 285 ns with
+  the extracted core and by 24 ns with the schematic (same corner, same DP - DN swing of 26 mV).
+  Lowering the fast pedestal does not cure it: at 3.2 us a few tenths of a microsecond of margin
+  changes E little. The fix lies in ca and its layout (not in the blocks changed here): MODn placed
+  beside the common-gate devices, so that the long wires belong to DP and DN, which are not
+  commutated, or a cascode between MODn and the diodes. Open.
+- **Temperature drift at fast.** The temp bench at fast after both fixes gives drift_pct_fs = 0.96 %
+  FS (run temp at fast, limit 1.5; 1.89 % before). The widths at dC = 0.15 pF are 14.815, 14.786,
+  14.762, 14.775 and 14.931 us at -40, -10, 27, 55 and 85 C, so the worst part is the last 30 C:
+  +156 ns from 55 to 85 C against +13 ns from 27 to 55 C. That steep rise matches the residue of
+  the current amplifier (32 ns at tt, 305 ns at ff 85 C, the table above) rather than the ramp or
+  the DACs, whose parts change by tens of ns over the corners. Whether it moves the pedestal or the
+  span was not separated (no dC = 0 run at ff 27 C); a run of the ledger deck at ff 27 C and
+  85 C would tell, and the likely place is the common-gate inputs, whose return source is near
+  triode at ff 85 C (see "Input settling at fast"), so that its current follows the drain voltage
+  that MODn commutates.
