@@ -391,15 +391,16 @@ residue that the current amplifier and its switches set.
   | figure | tt before | tt after | fast before | fast after |
   |---|---|---|---|---|
   | pedestal (us) | 4.78 | 4.684 | 5.229 | 4.943 |
-  | span (us) | - | 17.372 | 19.740 | 19.756 |
-  | nonlinearity (% FS) | - | 0.52 | 1.56 | 1.48 |
+  | span (us) | - | 17.37, not settled | 19.740 | 19.756 |
+  | nonlinearity (% FS) | - | about 0.5, not settled | 1.56 | 1.48 |
   | dI asymmetry part (ns) | 213 | 33 | 275 | 53 |
   | Iped part (ns) | 4560 | 4636 | 4659 | 4655 |
 
   At tt the nl run did not finish as a row: its 3FS/4 point took a false equalising pulse in the
-  eighth period (next entry), so the post failed. The tt span and nonlinearity above come from
-  that run's other four points with pwmeas width, and from a probe run of the same design at
-  3FS/4 that settled at 17.622 us without an EQ pulse. The fast pedestal is 157 ns under the 5.1 us aim, and tt keeps only 34 ns above its 4.65 us
+  eighth period (next entry), so the post failed. Its full-scale point also dropped to 15.67 us
+  in the second period and still moved 13.1 ns over the last two (rule: 10 ns), so the tt span and
+  nonlinearity above are estimates, not results: they use that point's last two pulses (22.056 us)
+  and a probe run of the same design at 3FS/4 that settled at 17.622 us without an EQ pulse. The fast pedestal is 157 ns under the 5.1 us aim, and tt keeps only 34 ns above its 4.65 us
   floor, so about 1 % more Iped/IM at every corner would centre the two. The full-scale pulse at
   fast now ends 0.30 us before the CK rise.
 - **False equalising pulse at tt, 3FS/4, with the new glue.** EQ rose at a CK rise with Q low
