@@ -402,7 +402,8 @@ residue that the current amplifier and its switches set.
   nonlinearity above are estimates, not results: they use that point's last two pulses (22.056 us)
   and a probe run of the same design at 3FS/4 that settled at 17.622 us without an EQ pulse. The fast pedestal is 157 ns under the 5.1 us aim, and tt keeps only 34 ns above its 4.65 us
   floor, so about 1 % more Iped/IM at every corner would centre the two. The full-scale pulse at
-  fast now ends 0.30 us before the CK rise.
+  fast now ends 0.30 us before the CK rise. The servo, trim, narrow and range benches were not
+  rerun after these changes.
 - **False equalising pulse at tt, 3FS/4, with the new glue.** EQ rose at a CK rise with Q low
   all through the preceding phase C (probe run of the base design at tt, dC = 0.2175 pF, 10th
   period: width 17.77 then 13.96 us; vd reset from -64 mV to 0). The nl run of the changed design
