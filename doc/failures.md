@@ -599,7 +599,6 @@ schematic in every run, because it has no layout.
   and +24.1 %, with -5.0 and +1.8 % over the whole halves and -6.2 % over the period. The
   remaining error is not explained by this work.
 
-
 ## Fast corner
 
 Figures in this section come from whole-circuit runs with the extracted core and the other blocks
