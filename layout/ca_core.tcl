@@ -22,11 +22,22 @@ set matched {
     mirror  {XCA/XMP1* XCA/XMP2* XCA/XMP3* XCA/XMP4*}
     sink    {XCA/XMS1*  XCA/XMS2*}
     inbias  {XCA/XINX/XIS* XCA/XINR/XIS*}
+    cgate   {XCA/XINX/XCG  XCA/XINR/XCG}
     inret   {XCA/XINX/XIR* XCA/XINR/XIR*}
     boost   {XCA/XINX/XBI  XCA/XINR/XBI}
-    cgate   {XCA/XINX/XCG  XCA/XINR/XCG}
     bload   {XCA/XINX/XBL  XCA/XINR/XBL}
 }
+
+# Devices placed outside a group's dummies, left and right
+# MODn stands beside the common-gate devices, and the return sources' row
+# comes next, so the commutated drains dx and dr stay short and the long
+# wires belong to DP and DN.
+set beside {
+    cgate   {{XCA/XMXP XCA/XMXN} {XCA/XMRN XCA/XMRP}}
+}
+
+# Nets joined between channels on metal3 beside their devices, not on a spine
+set local {XCA/dx XCA/dr}
 
 # Capacitor pairs that share a row, without dummies
 set paired {
@@ -401,6 +412,24 @@ foreach {group patterns} $matched {
         set order [centroid_order $classes]
     }
     set row [concat [list [dummy_of [lindex $order 0]]] $order [list [dummy_of [lindex $order end]]]]
+
+    if {[dict exists $beside $group]} {
+        lassign [dict get $beside $group] left right
+        set outer {}
+        foreach side {left right} {
+            set found {}
+            foreach name [set $side] {
+                set index [lsearch -exact -index 0 $devices $name]
+                if {$index < 0 || [dict exists $used $name]} {
+                    error "ca_core.tcl: $name beside $group is not a free device"
+                }
+                lappend found [lindex $devices $index]
+                dict set used $name 1
+            }
+            lappend outer $found
+        }
+        set row [concat [lindex $outer 0] $row [lindex $outer 1]]
+    }
     lappend rows $row
 }
 
@@ -464,6 +493,7 @@ set allnets [lsort -unique $allnets]
 set spine_x [dict create]
 set index 0
 foreach net $allnets {
+    if {$net in $local} continue
     dict set spine_x $net [expr {$index * $pitch}]
     incr index
 }
@@ -500,11 +530,21 @@ foreach row $rows {
 # Each row has a channel below it for gate nets and one above it for source,
 # drain, body and capacitor nets, with one metal2 track a net. Terminals reach
 # their track on a vertical metal1 strap (metal4 for MIM plates), and a net in
-# more than one channel is joined by a metal1 spine left of the rows.
+# more than one channel is joined by a metal1 spine left of the rows, or by a
+# metal3 joint beside its devices if it is local.
+
+# Local nets take the tracks nearest the row, for short straps and joints
+proc track_order {nets} {
+    set nets [lsort -unique $nets]
+    set first [lmap net $nets { if {$net ni $::local} continue; set net }]
+    set rest [lmap net $nets { if {$net in $::local} continue; set net }]
+    return [concat $first $rest]
+}
 
 set y 0
 set channels {}
 set straps {}
+set cap_rows {}
 foreach data $row_data {
     lassign $data items terms height
     set below {}
@@ -513,8 +553,8 @@ foreach data $row_data {
         lassign $term net tx ty direction
         if {$direction eq "down"} { lappend below $net } else { lappend above $net }
     }
-    set below [lsort -unique $below]
-    set above [lsort -unique $above]
+    set below [track_order $below]
+    set above [track_order $above]
 
     set track_y [dict create]
     foreach net $below {
@@ -536,6 +576,9 @@ foreach data $row_data {
         getcell [dict get $proto cell]
         identify [string map {/ _} $path]
         select clear
+        if {[string match *cap_mim* [dict get $proto cell]]} {
+            lappend cap_rows [list $row_y [expr {$row_y + $height}]]
+        }
     }
     set y [expr {$row_y + $height + $row_gap}]
 
@@ -601,6 +644,20 @@ foreach track_y $channels {
     dict for {net ty} $track_y { dict lappend net_channels $net $ty }
 }
 
+# A local net's joint stands at the median of its straps, clear of their vias
+foreach net $local {
+    if {![dict exists $net_channels $net] || [llength [dict get $net_channels $net]] < 2} continue
+    set xs [lsort -integer [lmap strap $straps {
+        if {[lindex $strap 0] ne $net} continue
+        lindex $strap 1
+    }]]
+    set x [lindex $xs [expr {[llength $xs] / 2}]]
+    while {[llength [lmap sx $xs { if {abs($sx - $x) >= 150} continue; set sx }]] > 0} {
+        incr x 50
+    }
+    dict set spine_x $net $x
+}
+
 set half [expr {$track_w / 2}]
 foreach track_y $channels {
     dict for {net ty} $track_y {
@@ -623,6 +680,20 @@ dict for {net levels} $net_channels {
     set x [dict get $spine_x $net]
     set y1 [tcl::mathfunc::min {*}$levels]
     set y2 [tcl::mathfunc::max {*}$levels]
+    if {$net in $local} {
+        # a joint over a MIM row would short to its metal3 plates
+        foreach span [lsort -unique $cap_rows] {
+            lassign $span r1 r2
+            if {$y1 < $r2 && $y2 > $r1} { error "ca_core.tcl: joint of $net crosses a MIM row" }
+        }
+        paint_box metal3 [expr {$x - 40}] $y1 [expr {$x + 40}] $y2
+        foreach ty $levels {
+            square metal3 $x $ty 100
+            square via2 $x $ty 56
+            square metal2 $x $ty 80
+        }
+        continue
+    }
     paint_box metal1 [expr {$x - $half}] [expr {$y1 - $half}] [expr {$x + $half}] [expr {$y2 + $half}]
     foreach ty $levels {
         square via1 $x $ty 52
