@@ -29,15 +29,18 @@ set matched {
 }
 
 # Devices placed outside a group's dummies, left and right
-# MODn stands beside the common-gate devices, and the return sources' row
-# comes next, so the commutated drains dx and dr stay short and the long
-# wires belong to DP and DN.
+# Every switch that commutates a drain stands beside the devices it serves,
+# and the return sources' row follows the common-gate row. The commutated
+# drains then stay short, and the long wires belong to DP, DN and the
+# cascode sources, which hold their voltage across a CK edge.
 set beside {
+    mirror  {{XCA/XWP4D XCA/XWP4O XCA/XWP3O XCA/XWP3D XCA/XWP2D XCA/XWP2O XCA/XWP1O XCA/XWP1D} {}}
+    sink    {{XCA/XWS2P XCA/XWS2N XCA/XWS1N XCA/XWS1P} {}}
     cgate   {{XCA/XMXP XCA/XMXN} {XCA/XMRN XCA/XMRP}}
 }
 
-# Nets joined between channels on metal3 beside their devices, not on a spine
-set local {XCA/dx XCA/dr}
+# Commutated nets: nearest tracks, and joined on metal3 beside their devices
+set local {XCA/dx XCA/dr XCA/mp1 XCA/mp2 XCA/mp3 XCA/mp4 XCA/ms1 XCA/ms2}
 
 # Capacitor pairs that share a row, without dummies
 set paired {
