@@ -698,3 +698,36 @@ residue that the current amplifier and its switches set.
   85 C would tell, and the likely place is the common-gate inputs, whose return source is near
   triode at ff 85 C (see "Input settling at fast"), so that its current follows the drain voltage
   that MODn commutates.
+
+## Commutated drains in the drawn core
+
+Capacitances in this section are the wiring of one net in Magic's extraction of ca_core
+(`signoff extract signoff/ca_core.toml ca_core`, capacitance only, every coupling summed). The nl
+figures come from `signoff sim signoff/capwidth.toml nl --corner fast`, run on 2026-12-23 with
+ca_core extracted and the other blocks schematic, ten periods. The schematic reference is the
+same bench with `--schematic`, which gives 0.29 % FS. Two of the three allowed layout attempts
+were used.
+
+- **MODn's drains carried 80 and 85 fF of wiring.** Cause: layout/ca_core.tcl joined every net
+  found in two channels by a metal1 spine at the left of the rows, and MODn stood in a free NMOS
+  row ten rows above the common-gate and return-source rows, so dx and dr ran through the spine
+  column and across the whole width of three channels. Fix (attempt 1, 9429cd8): MODn's four
+  switches stand outside the dummies of the common-gate row, X's pair on the left and R's on the
+  right, the return sources' row follows that row, and dx and dr take the tracks nearest their
+  rows and are joined by a short metal3 joint beside the devices. dx and dr fell to 12.9 and
+  11.9 fF, and DP and DN, which now carry the long wires, rose from 219 and 224 to 238 and
+  245 fF. The nonlinearity at fast fell from 1.48 % FS (the run recorded under "Fast corner",
+  not repeated) to 0.73 % FS, but the pedestal and full-scale
+  points still stood 62 and 84 ns above the schematic's.
+- **The mirror and sink units' drains were commutated with 77 to 95 fF.** Cause: the same spine
+  routing put mp1 to mp4 (the mirror units' drains, which XWP moves between dsp and osp at each
+  CK edge) and ms1, ms2 (the sinks' drains, moved between yp and yn by XWS) across the array to
+  their switches in the free rows. Fix (attempt 2, 3b0cb0c): the swap switches stand left of the
+  dummies of the mirror row and the sink row, next to the drain segments, and these nets also take
+  the nearest tracks. mp1 to mp4 now carry 7.0 to 17.2 fF and ms1, ms2 7.2 and 10.9 fF, while the
+  cascode sources dsp, dsn, osp and osn, which hold their voltage across a CK edge, rose from 12
+  to 27 fF to 90 to 96 fF. The nonlinearity at fast is 0.49 % FS, every point settled and with
+  one pulse a period. The core_offset spread at slow, 40 seeds, fell from sigma 0.91 to 0.54 %
+  FS. The remaining 0.2 % FS above the schematic (full scale 17 ns higher, the middle points
+  about 20 ns lower) was not isolated. It stays above the 0.3 % FS goal of
+  nonlinearity_stretch.

@@ -360,3 +360,50 @@ second run, after the held latch nodes; 1, 3, 4 and 6 from the first, whose EQ t
 
 The range was not run at slow and fast after the glue rebuild, and `make step` was not run again
 after it (the run above still shows the old flops' false pulses), for lack of time in this pass.
+
+## Drawn core with short commutated drains (nl at fast and tt)
+
+The layout of ca_core was redrawn so that every drain that a CK switch commutates stays short
+(doc/failures.md, "Commutated drains in the drawn core"). Attempt 1 (commit 9429cd8) moved MODn
+beside the common-gate devices, and attempt 2 (commit 3b0cb0c) moved the mirror and sink swap
+switches beside their units. The wiring capacitance of the commutated nets and of the nets that
+took over the long wires is given in the table below, from `signoff extract
+signoff/ca_core.toml ca_core` (Magic, capacitance only, every coupling summed). The first column
+is the layout of dfe3370.
+
+| net | before (fF) | attempt 1 (fF) | attempt 2 (fF) |
+|---|---|---|---|
+| dx, dr (MODn) | 80.0, 84.6 | 12.9, 11.9 | 12.9, 11.9 |
+| mp1, mp2, mp3, mp4 (XWP) | 90.6, 90.9, 93.1, 94.6 | 91.1, 91.3, 93.5, 95.0 | 7.0, 10.4, 13.8, 17.2 |
+| ms1, ms2 (XWS) | 77.2, 80.4 | 77.4, 79.3 | 7.2, 10.9 |
+| DP, DN | 219.4, 224.2 | 238.2, 244.6 | 235.4, 241.5 |
+| dsp, dsn | 13.4, 12.3 | 13.4, 12.3 | 90.0, 90.9 |
+| osp, osn | 27.3, 26.4 | 27.3, 26.4 | 95.8, 95.8 |
+| yp, yn | 38.2, 39.7 | 16.3, 16.3 | 69.3, 69.0 |
+| OUTP, OUTN | 276.4, 279.0 | 291.4, 291.9 | 268.7, 270.0 |
+| whole core (ca_core.wiring_fF) | 5641 | 5703 | 5562 |
+
+`signoff run signoff/ca_core.toml -j 1` passes on both attempts (DRC, LVS, pex, the fault
+spine_via_missing and core_offset). On attempt 2 the area is 3.971e5 um2 (4.062e5 before), and
+core_offset at slow over 40 seeds reads -1.23 to +1.01 % FS, mean -0.21, sigma 0.54 (attempt 1:
+-3.28 to +1.41, mean -0.80, sigma 0.91).
+
+The nl bench was run with `signoff sim signoff/capwidth.toml nl --corner CORNER` on 2026-12-23,
+ca_core extracted and every other block schematic, ten periods from the start state. Every point
+gives one pulse a period, each starting 25.003 us into its period, and passes the post's 10 ns
+rule. No equalising pulse rose in any run. The settled widths (mean of the last two pulses) are
+given in the table below.
+
+| run | 0 | FS/4 | FS/2 | 3FS/4 | FS | pedestal (us) | span (us) | nl (% FS) |
+|---|---|---|---|---|---|---|---|---|
+| fast, before (doc/failures.md, "Fast corner") | - | - | - | - | - | 4.943 | 19.756 | 1.48 |
+| fast, attempt 1 | 4.936 | 9.795 | 14.657 | 19.550 | 24.591 | 4.936 | 19.656 | 0.73 |
+| fast, attempt 2 | 4.883 | 9.764 | 14.638 | 19.529 | 24.525 | 4.883 | 19.642 | 0.49 |
+| fast, schematic (`--schematic`) | 4.874 | 9.767 | 14.659 | 19.549 | 24.508 | 4.874 | 19.633 | 0.29 |
+| tt, attempt 2 | 4.626 | 8.965 | 13.303 | 17.651 | 22.022 | 4.626 | 17.396 | 0.12 |
+
+The nonlinearity row (1.0 % FS) is met at fast and tt, and the 0.3 % FS goal at tt. At fast the
+full-scale pulse now ends 0.47 us before the period's end. The pedestal fell with the mirror
+drains' wiring, by 53 ns at fast from attempt 1 to attempt 2 and by 58 ns at tt against the
+4.684 us recorded under "Fast corner", so the tt pedestal of 4.626 us is 24 ns under the 4.65 us
+floor of pedestal_typical. slow was not run, and the other benches were not rerun on this layout.
