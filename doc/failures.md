@@ -734,5 +734,6 @@ were used.
 - **The tt pedestal fell under its floor with the short mirror drains.** The charge that mp1 to
   mp4 moved at each CK edge had been part of the pedestal. Without it the nl bench at tt gives
   4.626 us (extracted ca_core, attempt 2), 24 ns under the 4.65 us floor of pedestal_typical,
-  and 4.883 us at fast. About 1.5 % more Iped/IM at every corner would centre the two in the
-  4.65 to 5.35 us window. That lies in pdac and was not changed here. Open.
+  and 4.883 us at fast. With about 4.6 us of the pedestal set by Iped/IM, 0.5 % more Iped/IM
+  lifts tt over the floor, and about 5 % centres tt and fast in the 4.65 to 5.35 us window. That
+  lies in pdac and was not changed here. Open.
