@@ -3,8 +3,8 @@
 # ============================================================================
 
 # Run by Magic in batch from the project root (make layout); writes
-# build/layout/ca_core.gds. Only the tables of matched groups and pairs below
-# follow the netlist by hand.
+# build/layout/ca_core.gds. Only the tables below (matched groups, the
+# switches beside them, commutated nets and pairs) follow the netlist by hand.
 
 set top  ca_core
 set root [file normalize [file join [file dirname [info script]] ..]]
