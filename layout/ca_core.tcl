@@ -3,8 +3,8 @@
 # ============================================================================
 
 # Run by Magic in batch from the project root (make layout); writes
-# build/layout/ca_core.gds. Only the tables of matched groups and pairs below
-# follow the netlist by hand.
+# build/layout/ca_core.gds. Only the tables below (matched groups, the
+# switches beside them, commutated nets and pairs) follow the netlist by hand.
 
 set top  ca_core
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -22,11 +22,25 @@ set matched {
     mirror  {XCA/XMP1* XCA/XMP2* XCA/XMP3* XCA/XMP4*}
     sink    {XCA/XMS1*  XCA/XMS2*}
     inbias  {XCA/XINX/XIS* XCA/XINR/XIS*}
+    cgate   {XCA/XINX/XCG  XCA/XINR/XCG}
     inret   {XCA/XINX/XIR* XCA/XINR/XIR*}
     boost   {XCA/XINX/XBI  XCA/XINR/XBI}
-    cgate   {XCA/XINX/XCG  XCA/XINR/XCG}
     bload   {XCA/XINX/XBL  XCA/XINR/XBL}
 }
+
+# Devices placed outside a group's dummies, left and right
+# Every switch that commutates a drain stands beside the devices it serves,
+# and the return sources' row follows the common-gate row. The commutated
+# drains then stay short, and the long wires belong to DP, DN and the
+# cascode sources, which hold their voltage across a CK edge.
+set beside {
+    mirror  {{XCA/XWP4D XCA/XWP4O XCA/XWP3O XCA/XWP3D XCA/XWP2D XCA/XWP2O XCA/XWP1O XCA/XWP1D} {}}
+    sink    {{XCA/XWS2P XCA/XWS2N XCA/XWS1N XCA/XWS1P} {}}
+    cgate   {{XCA/XMXP XCA/XMXN} {XCA/XMRN XCA/XMRP}}
+}
+
+# Commutated nets: nearest tracks, and joined on metal3 beside their devices
+set local {XCA/dx XCA/dr XCA/mp1 XCA/mp2 XCA/mp3 XCA/mp4 XCA/ms1 XCA/ms2}
 
 # Capacitor pairs that share a row, without dummies
 set paired {
@@ -401,6 +415,24 @@ foreach {group patterns} $matched {
         set order [centroid_order $classes]
     }
     set row [concat [list [dummy_of [lindex $order 0]]] $order [list [dummy_of [lindex $order end]]]]
+
+    if {[dict exists $beside $group]} {
+        lassign [dict get $beside $group] left right
+        set outer {}
+        foreach side {left right} {
+            set found {}
+            foreach name [set $side] {
+                set index [lsearch -exact -index 0 $devices $name]
+                if {$index < 0 || [dict exists $used $name]} {
+                    error "ca_core.tcl: $name beside $group is not a free device"
+                }
+                lappend found [lindex $devices $index]
+                dict set used $name 1
+            }
+            lappend outer $found
+        }
+        set row [concat [lindex $outer 0] $row [lindex $outer 1]]
+    }
     lappend rows $row
 }
 
@@ -464,6 +496,7 @@ set allnets [lsort -unique $allnets]
 set spine_x [dict create]
 set index 0
 foreach net $allnets {
+    if {$net in $local} continue
     dict set spine_x $net [expr {$index * $pitch}]
     incr index
 }
@@ -500,11 +533,21 @@ foreach row $rows {
 # Each row has a channel below it for gate nets and one above it for source,
 # drain, body and capacitor nets, with one metal2 track a net. Terminals reach
 # their track on a vertical metal1 strap (metal4 for MIM plates), and a net in
-# more than one channel is joined by a metal1 spine left of the rows.
+# more than one channel is joined by a metal1 spine left of the rows, or by a
+# metal3 joint beside its devices if it is local.
+
+# Local nets take the tracks nearest the row, for short straps and joints
+proc track_order {nets} {
+    set nets [lsort -unique $nets]
+    set first [lmap net $nets { if {$net ni $::local} continue; set net }]
+    set rest [lmap net $nets { if {$net in $::local} continue; set net }]
+    return [concat $first $rest]
+}
 
 set y 0
 set channels {}
 set straps {}
+set cap_rows {}
 foreach data $row_data {
     lassign $data items terms height
     set below {}
@@ -513,8 +556,8 @@ foreach data $row_data {
         lassign $term net tx ty direction
         if {$direction eq "down"} { lappend below $net } else { lappend above $net }
     }
-    set below [lsort -unique $below]
-    set above [lsort -unique $above]
+    set below [track_order $below]
+    set above [track_order $above]
 
     set track_y [dict create]
     foreach net $below {
@@ -536,6 +579,9 @@ foreach data $row_data {
         getcell [dict get $proto cell]
         identify [string map {/ _} $path]
         select clear
+        if {[string match *cap_mim* [dict get $proto cell]]} {
+            lappend cap_rows [list $row_y [expr {$row_y + $height}]]
+        }
     }
     set y [expr {$row_y + $height + $row_gap}]
 
@@ -601,6 +647,20 @@ foreach track_y $channels {
     dict for {net ty} $track_y { dict lappend net_channels $net $ty }
 }
 
+# A local net's joint stands at the median of its straps, clear of their vias
+foreach net $local {
+    if {![dict exists $net_channels $net] || [llength [dict get $net_channels $net]] < 2} continue
+    set xs [lsort -integer [lmap strap $straps {
+        if {[lindex $strap 0] ne $net} continue
+        lindex $strap 1
+    }]]
+    set x [lindex $xs [expr {[llength $xs] / 2}]]
+    while {[llength [lmap sx $xs { if {abs($sx - $x) >= 150} continue; set sx }]] > 0} {
+        incr x 50
+    }
+    dict set spine_x $net $x
+}
+
 set half [expr {$track_w / 2}]
 foreach track_y $channels {
     dict for {net ty} $track_y {
@@ -623,6 +683,20 @@ dict for {net levels} $net_channels {
     set x [dict get $spine_x $net]
     set y1 [tcl::mathfunc::min {*}$levels]
     set y2 [tcl::mathfunc::max {*}$levels]
+    if {$net in $local} {
+        # a joint over a MIM row would short to its metal3 plates
+        foreach span [lsort -unique $cap_rows] {
+            lassign $span r1 r2
+            if {$y1 < $r2 && $y2 > $r1} { error "ca_core.tcl: joint of $net crosses a MIM row" }
+        }
+        paint_box metal3 [expr {$x - 40}] $y1 [expr {$x + 40}] $y2
+        foreach ty $levels {
+            square metal3 $x $ty 100
+            square via2 $x $ty 56
+            square metal2 $x $ty 80
+        }
+        continue
+    }
     paint_box metal1 [expr {$x - $half}] [expr {$y1 - $half}] [expr {$x + $half}] [expr {$y2 + $half}]
     foreach ty $levels {
         square via1 $x $ty 52
