@@ -89,9 +89,9 @@ let ratio = ip[16]/imo[16]
 let pedus = 12.5*ratio
 echo "iped_over_im = $&ratio"
 echo "pedestal_model_us = $&pedus"
-* leakage of the five off sets at OT = 0: Iped(0) less the 1 of the 32 units that OT = 31 turns on
-let leak = -1e12*(ip[0] - ip[31]/32)
-let lsb = -1e12*ip[31]/32
+* leakage of the five off sets at OT = 0: Iped(0) less the 2 fixed units of the 33 on at OT = 31
+let leak = -1e12*(ip[0] - 2*ip[31]/33)
+let lsb = -1e12*ip[31]/33
 echo "pdac_leak_pa = $&leak"
 echo "pdac_lsb_pa = $&lsb"
 * --- output compliance over the summing node's range 0.35 to 0.7 V, GT = 8, OT = 16 ---
