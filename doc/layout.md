@@ -1,4 +1,4 @@
-# ca_core layout (first cut)
+# ca_core layout
 
 The integrating core ca_core (the current amplifier ca with its two ca_in inputs, the CMFB cmfb
 and the split integrating capacitor CI) is drawn by layout/ca_core.tcl, a Magic script that reads
@@ -8,6 +8,21 @@ drawn again by `make layout`, which writes build/layout/ca_core.gds. Only the ta
 groups at the top of the script follows the netlist by hand.
 
 ![ca_core layout](layout_ca_core.png)
+
+The picture is drawn from build/layout/ca_core.gds by `tclsh layout/ca_core_png.tcl`. Sections 1
+to 6 record the first cut. The current drawing differs from it as follows (merge of 2026-12-23,
+figures from `signoff run signoff/ca_core.toml -j 1` and nl runs on the extracted core, see
+doc/failures.md, "Commutated drains in the drawn core").
+
+- It has 20 rows and measures 618.1 x 642.4 um, for revision 2 of the current amplifier.
+- The nodes that a CK switch moves are kept short. MODn's four switches stand beside the
+  common-gate row, and the swap switches of the mirror and sink units beside their rows. dx and
+  dr are joined by a short metal3 link next to the devices instead of the spine, and carry 12.9
+  and 11.9 fF (80 and 85 fF before). The mirror and sink drains carry 7 to 17 fF.
+- DRC, LVS, extraction and the planted fault pass. core_offset at slow over 40 seeds reads
+  -1.23 to +1.01 % FS (sigma 0.54).
+- The nonlinearity at fast fell from 1.48 to 0.49 % FS, against 0.29 % FS with the core's
+  schematic.
 
 ## 1. Floorplan
 
