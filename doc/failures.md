@@ -762,3 +762,20 @@ were used.
   and 4.883 us at fast. With about 4.6 us of the pedestal set by Iped/IM, 0.5 % more Iped/IM
   lifts tt over the floor, and about 5 % centres tt and fast in the 4.65 to 5.35 us window. That
   lies in pdac and was not changed here. Open.
+
+## CI run of 3501d12
+
+Figures from `.ci/run` in a fresh clone of 3501d12 with an empty HOME (extracted ca_core, other
+blocks schematic).
+
+- **One mismatch seed leaves the ramp far off.** In the offset bench at slow, seed 19 gives
+  -12.1 % FS (the other 39 lie within -1.8 and +1.2 % FS in this run), with the ramp's foot VR at
+  0.447 V against 0.68 V, a swing of 0.97 V against 0.64 V, and a drift of 6.8 % FS a period
+  still at the end of the ten periods. The row's limit (+-20 % FS) holds, but a part like this
+  would read with a span far from its trim. The seed was inside -4.4 to -0.9 % FS in the CI run
+  of c29ccd8, before the ramp began to steer its charge and replica currents, so the steering,
+  probably the replica's stop at VLO under mismatch, is the first suspect. Not yet isolated.
+- **The supply point at ss and 1.98 V settles slowly.** dC = 0 at 1.98 V fell from 4.948 to
+  4.876 us between periods 4 and 10 and still moved 20 ns over the last two, so the row is not
+  measured at slow. The start state is fitted at 1.62 V, and at 1.98 V it leaves the loop about
+  0.1 us high. Its last widths put the supply figure near 0.1 % FS at dC = 0.
