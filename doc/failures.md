@@ -663,10 +663,11 @@ residue that the current amplifier and its switches set.
   eighth period (next entry), so the post failed. Its full-scale point also dropped to 15.67 us
   in the second period and still moved 13.1 ns over the last two (rule: 10 ns), so the tt span and
   nonlinearity above are estimates, not results: they use that point's last two pulses (22.056 us)
-  and a probe run of the same design at 3FS/4 that settled at 17.622 us without an EQ pulse. The fast pedestal is 157 ns under the 5.1 us aim, and tt keeps only 34 ns above its 4.65 us
-  floor, so about 1 % more Iped/IM at every corner would centre the two. The full-scale pulse at
-  fast now ends 0.30 us before the CK rise. The servo, trim, narrow and range benches were not
-  rerun after these changes.
+  and a probe run of the same design at 3FS/4 that settled at 17.622 us without an EQ pulse. The
+  fast pedestal is 157 ns under the 5.1 us aim, and tt keeps only 34 ns above its 4.65 us floor,
+  so about 1 % more Iped/IM at every corner would centre the two. The full-scale pulse at fast
+  now ends 0.30 us before the CK rise. The servo, trim and narrow benches were rerun after the
+  pdac attempts below, the range bench was not.
 - **False equalising pulse at tt, 3FS/4, with the new glue.** EQ rose at a CK rise with Q low
   all through the preceding phase C (probe run of the base design at tt, dC = 0.2175 pF, 10th
   period: width 17.77 then 13.96 us; vd reset from -64 mV to 0). The nl run of the changed design
@@ -698,3 +699,53 @@ residue that the current amplifier and its switches set.
   85 C would tell, and the likely place is the common-gate inputs, whose return source is near
   triode at ff 85 C (see "Input settling at fast"), so that its current follows the drain voltage
   that MODn commutates.
+- **Pedestal centred between the tt floor and the fast aim (pdac, attempt 1 of 3).** pdac's units
+  went from 1 to 1.015 um wide, with their cascodes, which raises Iped/IM by 1.9 % at tt, 1.7 % at
+  fast and 2.0 % at slow (DC ratio deck, IRM 99 nA, ports at 0.5 V). The nl run at tt then settles
+  at every point (7.3 ns at most) with a pedestal of 4.778 us, a span of 17.366 us and 0.56 % FS,
+  and no equalising pulse; at slow the pedestal is 4.903 us. The first pulse at tt lies within
+  34 ns of the settled width at dC = 0, so the start state was left as it was. The full-scale
+  point still starts 1.06 us short, because its start is held 1 mV under VL.
+- **The narrowest pulse was lost at slow once the ramp's asymmetry was gone.** With attempt 1
+  the narrow bench at slow (OT = 0, dC = 0) gave 1.10, 0.74 and 0.52 us, then no pulse in the
+  fourth period, a true range flag with EQ at 200 us, and 6.81, 3.18, 1.58, 0.90 and 0.58 us
+  after it. vd at the CK fall fell by half each period to 1.4 mV, under the comparator's upper
+  trip point. Cause: OT = 0 keeps only 1/17 of Iped, plus the part of the pedestal that is not
+  in Iped/IM. The ramp's fix took about 180 ns of dI asymmetry out of that part, so the width at
+  OT = 0 fell from about 0.46 us to about 0.31 us at slow (4.88 us / 17 + 0.03 us). A higher
+  pedestal barely helps, because 2 % more Iped/IM adds only 5 ns there. Fix (attempt 2): pdac
+  gets two fixed units, and its unit is cut to 0.0210 IM, so that code 16 keeps its Iped/IM and
+  OT = 0 gets 2/18 of it. The pedestal step becomes 1.51 % FS at tt, as planned, and the reach is
+  -24 and +22.5 % FS. The narrow bench at slow then gives one pulse a period, EQ low, 0.609 us.
+- **Attempt 2's unit drifted with temperature (pdac, attempt 3 of 3).** Attempt 2 cut the unit
+  current with a fifth 1.06/4 device in each stack. Iped/IM then rose by 1.0 % from 27 to 85 C at
+  fast, where the rest of the circuit already rises, and the temp bench at fast went from 0.96 to
+  1.24 % FS (+217 ns at 85 C). Fix: four 1.015/4 and three 1.015/9 in each unit. Its Iped/IM
+  holds within 0.03 % from 27 to 85 C at fast and rises 2.0 % at -40 C, as the earlier unit did,
+  and it is 1.2 % lower at fast and 3.8 % higher at slow than at tt. A unit narrower than 1 um
+  was not used, since the kit's next bin down doubles the corner spread (-2.5 and +5.0 %).
+- **The narrow bench's ten periods are too few at slow.** With attempt 3 the narrowest case at
+  slow holds one pulse a period with EQ low, but its first pulse is 1.25 us long. It decays by
+  about 0.6 a period, and a 16 ns step in the eighth period leaves the last pair means 15.3 ns
+  apart, so the ten-period run fails the 10 ns rule. Run for 16 periods
+  (`--at settle_periods=16`), it settles at 0.603 us (0.2 ns over the last periods), clean.
+  Open: either the narrow bench runs longer, or the start state for OT = 0 starts vd nearer its
+  settled level at the CK fall (8.7 mV above it now, at slow). It was left high on purpose,
+  because a start that is too low loses the first pulse (see "The refitted start lost the first
+  pulse at OT = 0").
+
+The figures after the third attempt are given in the table below (runs nl, narrow and temp,
+extracted core, other blocks schematic; narrow with 16 periods).
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| Iped/IM at code 16 (DC) | 0.3783 | 0.3925 | 0.3737 |
+| pedestal (us) | 4.775 | 4.932 | 5.017 |
+| span (us) | 17.372 | 15.389 | 19.764 |
+| nonlinearity (% FS) | 0.55 | 0.27 | 1.51 |
+| full-scale pulse's end before the CK rise (us) | 2.85 | 4.68 | 0.22 |
+| narrowest width, OT = 0, clean (us) | 0.576 | 0.603 | 0.753 |
+| temperature drift at 0.15 pF (% FS) | | | 0.95 |
+
+The nonlinearity at fast is still the current amplifier's memory of where IM sat (above), and the
+slightly higher pedestal there (+74 ns) moves it from 1.48 to 1.51 % FS.

@@ -360,3 +360,66 @@ second run, after the held latch nodes; 1, 3, 4 and 6 from the first, whose EQ t
 
 The range was not run at slow and fast after the glue rebuild, and `make step` was not run again
 after it (the run above still shows the old flops' false pulses), for lack of time in this pass.
+
+## Centred pedestal and two fixed pdac units (nl, narrow, temp, servo, trim)
+
+Run on 2026-12-23 on branch fastm, after the ramp's steered currents and the three pdac attempts
+of doc/failures.md ("Fast corner"). The whole-circuit benches use the extracted ca_core and the
+other blocks' schematics, ten periods unless a line says otherwise. Servo and trim are block
+benches on schematics. The whole-circuit runs are listed in the table below.
+
+| bench | corner | pdac | result | settled |
+|---|---|---|---|---|
+| nl | tt | attempt 1 | pedestal 4.778 us, span 17.366 us, 0.56 % FS | yes, 7.3 ns at most |
+| nl | slow | attempt 1 | pedestal 4.903 us, span 15.391 us, 0.25 % FS | yes, 6.8 ns |
+| narrow | slow | attempt 1 | lost pulse in period 4, EQ at 200 us, recovery from 6.81 us | no |
+| narrow | slow | attempt 2 | one pulse a period, EQ low, 0.609 us | yes, 3.9 ns |
+| nl | fast | attempt 2 | pedestal 5.040 us, span 19.764 us, 1.52 % FS | yes, 2.9 ns |
+| temp | fast | attempt 2 | 1.24 % FS (85 C: +217 ns) | yes, every temperature |
+| narrow | slow | attempt 3 | one pulse a period, EQ low, last pair means 15.3 ns apart | no |
+| narrow, 16 periods | slow | attempt 3 | one pulse a period, EQ low, 0.603 us | yes, 0.2 ns |
+| nl | slow | attempt 3 | pedestal 4.932 us, span 15.389 us, 0.27 % FS | yes, 6.5 ns |
+| nl | fast | attempt 3 | pedestal 5.017 us, span 19.764 us, 1.51 % FS | yes, 2.5 ns |
+| temp | fast | attempt 3 | 0.95 % FS | yes, every temperature |
+| nl | tt | attempt 3 | pedestal 4.775 us, span 17.372 us, 0.55 % FS | yes, 5.6 ns |
+| narrow, 16 periods | tt | attempt 3 | one pulse a period, EQ low, 0.576 us | yes, 7.4 ns |
+| narrow, 16 periods | fast | attempt 3 | one pulse a period, EQ low, 0.753 us | yes, 3.3 ns |
+
+The settled widths of the attempt 3 runs are given in the table below, in us.
+
+| run | 0 | FS/4 | FS/2 | 3FS/4 | FS |
+|---|---|---|---|---|---|
+| nl, tt | 4.775 | 9.071 | 13.372 | 17.707 | 22.147 |
+| nl, slow | 4.932 | 8.758 | 12.583 | 16.427 | 20.321 |
+| nl, fast | 5.017 | 9.834 | 14.668 | 19.575 | 24.781 |
+
+The temp run at fast gives 14.837 us at 27 C and 14.903, 14.867, 14.844 and 15.003 us at -40,
+-10, 55 and 85 C. No false equalising pulse rose in any of these runs. The nl runs' first pulses
+at dC = 0 lie 0.04, 0.5 and 0.1 us from the settled pedestal at tt, slow and fast, since the start
+state is fitted to tt. At tt and fast the narrow runs would also have passed the 10 ns rule after
+ten periods (4.6 and 2.0 ns), at slow they would not (15.3 ns).
+
+The servo bench with the steered ramp gives the figures below (15 periods from power-up, each at
+the corner's own temperature).
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| swing in the last period (V) | 0.608 | 0.598 | 0.611 |
+| periods to settle within 1 % | 6 | 11 | 7 |
+| dither over the last five periods (%) | 0.12 | 0.49 | 0.04 |
+| IRM / I(discharge) | 0.998 | 0.997 | 1.012 |
+| 4 IDI / I(discharge) | 1.010 | 1.011 | 1.065 |
+| ramp and buffer current (uA) | 4.29 | 3.63 | 5.19 |
+
+The dither at fast fell from 3.8 % (section R5) to 0.04 %, since the charge source no longer
+drops into triode at each CK fall. Slow still takes 11 periods (aim 10). The trim bench with the
+attempt 3 pdac gives the figures below.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| Iped/IM at OT = 16 | 0.3783 | 0.3925 | 0.3737 |
+| Iped at OT = 0 (nA) | 0.420 | 0.434 | 0.423 |
+| pedestal step 0->1 and 16->17 (% FS) | 1.51 | 1.57 | 1.48 |
+| pedestal step 15->16 (% FS) | 1.47 | 1.52 | 1.47 |
+| pdac LSB / leakage of the off sets at OT = 0 (pA) | 209 / 1.9 | 216 / 1.9 | 206 / 10.5 |
+| Iped change over 0.35 to 0.7 V at the port (%) | 0.13 | 0.11 | 0.18 |
