@@ -10,7 +10,6 @@
 * 1.5 % FS (0.263 us at tt). The whole circuit adds about +0.05 us at tt that is not in Iped/IM
 * (dI's asymmetry and the core's residue), and the core adds about 0.3 us more at the fast corner,
 * where the widest pulse must keep its margin to the clip (doc/failures.md, "Fast corner").
-* Departure from the plan (doc/failures.md).
 * Since the units hang on IM's own gate line, the gain trim moves IM and Iped together and the
 * pedestal (Iped/IM) stays put.
 *
@@ -36,7 +35,7 @@
 * corner).
 * Each unit is its own instance (no m=).
 *
-* Departures from the plan: none.
+* Departures from the plan: Iped/IM is 0.378 at code 16, not 0.4 (doc/failures.md).
 
 .subckt pdac VDD VSS IMU OT0 OT1 OT2 OT3 OT4 IPED
 
