@@ -16,7 +16,7 @@ the plan is named here and in doc/failures.md.
 | dVs (ramp swing) | 0.6 V, servoed | plan, R5 |
 | Iramp | Cramp dVs / (T/2) = 99 nA at 0.6 V | |
 | IM | 9.9 nA at GT = 8 | |
-| Iped | 0.357 IM = 3.5 nA at OT = 16; 0.021 IM a code | the plan's 0.4 IM less two units: see pdac |
+| Iped | 0.378 IM = 3.7 nA at OT = 16; 0.021 IM a code | the plan's 0.4 IM less about one unit: see pdac |
 | dI | Iramp / 4 = 25 nA (needs dI > IM + Isig,max = 18 nA) | |
 | Isig | dC |dVS/dt| = 7.0 nA at full scale | |
 | CI | 0.1 pF split MIM across OUTP/OUTN plus cmfb's 1.8 pF from each output to VSS: about 0.9 to 1.2 pF effective (settled CK-rise levels and the phase-B slope at tt) | ca revision 2 |
@@ -69,7 +69,7 @@ Balance: IM tau = dC dVs + Iped T / 4.
 | comp | VDD VSS INP INN IB Q | hysteresis about 2 mV (1.4 to 2.9 mV over the corners), Q = 1 when INP - INN > VH |
 | glue | VDD VSS CK Q TEST OUT SIM SIMB CKB TESTB EQ EQB | OUT = Q and /CK; SIM = CK or OUT; clip detector drives EQ |
 | mdac | VDD VSS IRM GT0 GT1 GT2 GT3 IM IMU | IRM: Iramp sourced into the mdac's NMOS diode array; IM sink; IMU: the mirror's gate line, the IM unit for pdac |
-| pdac | VDD VSS IMU OT0 OT1 OT2 OT3 OT4 IPED | NMOS units on the IMU gate line; IPED sink, 0.021 IM a code plus 1 unit (centred for the whole circuit's +0.35 us, doc/failures.md) |
+| pdac | VDD VSS IMU OT0 OT1 OT2 OT3 OT4 IPED | NMOS units on the IMU gate line; IPED sink, 0.021 IM a code plus 2 fixed units, so OT = 0 still leaves a clean pulse (doc/failures.md, "Fast corner") |
 | capwidth | VDD VSS CK TEST OT0 OT1 OT2 OT3 OT4 GT0 GT1 GT2 GT3 VS INX INR OUT | the top |
 
 Trim codes are static pins, offset binary, bit 0 the least significant.
