@@ -39,36 +39,31 @@ and the datasheet.
 ## Results
 
 <!-- results: begin -->
-Note: this table is from the CI run of commit c3a43f6 and is out of date. The glue rebuild, the offset
-bench's ten periods and the inputs' stronger booster came later; the CI run of c29ccd8 that should
-replace it was still running when this commit was made, so its figures are not in the table. The
-current open rows are those of signoff/pending.
-
-Made by tools/results.tcl from `make test` (2026-12-23 07:32 UTC), the command that CI runs: `signoff run` on
-each configuration in signoff/. Verdicts: ca_core SIGNOFF PASS, capwidth SIGNOFF FAIL. In capwidth every
+Made by tools/results.tcl from `make test` of 3501d12 (`.ci/run` in a fresh clone with an empty HOME, 2026-12-23 19:16 UTC), the command that CI runs: `signoff run` on
+each configuration in signoff/. Verdicts: ca_core SIGNOFF PASS, capwidth SIGNOFF OPEN. In capwidth every
 whole-circuit figure simulates the drawn core ca_core as extracted from its layout (capacitance
 only) and every other block as its schematic; benches that open a loop inside ca_core use its
 schematic and say so. A row marked pending is listed in signoff/pending with its reason.
 
 | configuration | row | result | status |
 |---|---|---|---|
-| ca_core | core_offset | -1.93282 % FS (at least -20, at most 20) at slow sample 25; 40 values from -1.9328 to 1.8107 | pass |
-| capwidth | nonlinearity | 2 of 3 runs gave no value: at tt, the post of bench nl exited with 1: Error: pwmeas: build/signoff/capwidth/spec/nl/tt/nl_0.txt has not settled: the width moved 541.2 ns (5.4591 to 4.9179 us) over two periods, more than 10 ns; see build/signoff/capwidth/spec/nl/tt/post.log | error (pending) |
-| capwidth | offset | 30.1425 % FS (at least -20, at most 20) at slow sample 32; 40 values from -5.9261 to 30.142, 1 outside | fail (pending) |
-| capwidth | temperature | 2 of 3 runs gave no value: at tt, the post of bench temp exited with 1: Error: pwmeas: build/signoff/capwidth/spec/temp/tt/temp_27.txt has not settled: the width moved 611.0 ns (13.6740 to 13.0630 us) over two periods, more than 10 ns; see build/signoff/capwidth/spec/temp/tt/post.log | error (pending) |
-| capwidth | supply | 2 of 3 runs gave no value: at tt, the post of bench supply exited with 1: Error: pwmeas: build/signoff/capwidth/spec/supply/tt/supply_0_1.98.txt has not settled: the width moved 26.8 ns (4.8337 to 4.8070 us) over two periods, more than 10 ns; see build/signoff/capwidth/spec/supply/tt/post.log | error (pending) |
-| capwidth | jitter | 0.5147183 % FS (at most 0.5) at fast; 3 values from 0.41789 to 0.51472, 1 outside | fail (pending) |
-| capwidth | power | 1 of 1 runs gave no value: at tt, the post of bench power exited with 1: Error: pwmeas: build/signoff/capwidth/spec/power/tt/power.txt has not settled: the width moved 594.4 ns (12.6779 to 13.2723 us) over two periods, more than 10 ns; see build/signoff/capwidth/spec/power/tt/post.log | error (pending) |
-| capwidth | selftest | 344 TCK ticks (at least 339, at most 367) at tt; 3 values from 344 to 360 | pass |
+| ca_core | core_offset | -1.22523 % FS (at least -20, at most 20) at slow sample 35; 40 values from -1.2252 to 1.011 | pass |
+| capwidth | nonlinearity | 0.495898 % FS (at most 1) at fast; 3 values from 0.034657 to 0.4959 | pass |
+| capwidth | offset | -12.0965 % FS (at least -20, at most 20) at slow sample 19; 40 values from -12.097 to 3.1937 | pass |
+| capwidth | temperature | 3 of 3 runs gave no value: at tt, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/signoff/capwidth/spec/temp/tt/run.log | error (pending) |
+| capwidth | supply | 1 of 3 runs gave no value: at slow, the post of bench supply exited with 1: Error: pwmeas: build/signoff/capwidth/spec/supply/slow/supply_0_1.98.txt has not settled: the width moved 19.9 ns (4.8949 to 4.8750 us) over two periods, more than 10 ns; see build/signoff/capwidth/spec/supply/slow/post.log | error (pending) |
+| capwidth | jitter | 0.4809881 % FS (at most 0.5) at fast; 3 values from 0.39812 to 0.48099 | pass |
+| capwidth | power | 17.006 uW (at most 60) at tt | pass |
+| capwidth | selftest | 344 TCK ticks (at least 339, at most 367) at tt; 3 values from 344 to 352 | pass |
 | capwidth | model | there is no [[bench]] named model yet | fail (pending) |
-| capwidth | pedestal_typical | 1 of 1 runs gave no value: at tt, the post of bench nl exited with 1: Error: pwmeas: build/signoff/capwidth/spec/nl/tt/nl_0.txt has not settled: the width moved 541.2 ns (5.4591 to 4.9179 us) over two periods, more than 10 ns; see build/signoff/capwidth/spec/nl/tt/post.log | error (pending) |
-| capwidth | span_typical | 1 of 1 runs gave no value: at tt, the post of bench nl exited with 1: Error: pwmeas: build/signoff/capwidth/spec/nl/tt/nl_0.txt has not settled: the width moved 541.2 ns (5.4591 to 4.9179 us) over two periods, more than 10 ns; see build/signoff/capwidth/spec/nl/tt/post.log | error (pending) |
-| capwidth | pedestal | 2 of 3 runs gave no value: at tt, the post of bench nl exited with 1: Error: pwmeas: build/signoff/capwidth/spec/nl/tt/nl_0.txt has not settled: the width moved 541.2 ns (5.4591 to 4.9179 us) over two periods, more than 10 ns; see build/signoff/capwidth/spec/nl/tt/post.log | error (pending) |
-| capwidth | span | 2 of 3 runs gave no value: at tt, the post of bench nl exited with 1: Error: pwmeas: build/signoff/capwidth/spec/nl/tt/nl_0.txt has not settled: the width moved 541.2 ns (5.4591 to 4.9179 us) over two periods, more than 10 ns; see build/signoff/capwidth/spec/nl/tt/post.log | error (pending) |
-| capwidth | cmfb_stability | 49.9294 deg (at least 60) at fast; 3 values from 49.929 to 57.255, 3 outside | fail (pending) |
+| capwidth | pedestal_typical | 4.70987 us (at least 4.65, at most 5.35) at tt | pass |
+| capwidth | span_typical | 17.4059 us (at least 17.15, at most 17.85) at tt | pass |
+| capwidth | pedestal | 4.70987 us (at least 4.3, at most 5.7) at tt; 3 values from 4.7099 to 4.9599 | pass |
+| capwidth | span | 15.4417 us (at least 15.3, at most 20) at slow; 3 values from 15.442 to 19.642 | pass |
+| capwidth | cmfb_stability | 50.7643 deg (at least 60) at fast; 3 values from 50.764 to 56.563, 3 outside | fail (pending) |
 | capwidth | buffer_stability | 88.3801 deg (at least 60) at fast; 3 values from 88.38 to 89.234 | pass |
-| capwidth | input_stability | 77.6459 deg (at least 60) at fast; 3 values from 77.646 to 80.798 | pass |
-| capwidth | startup | 10.45 us (at most 50) at slow; 3 values from 10.214 to 10.45 | pass |
+| capwidth | input_stability | 77.3502 deg (at least 60) at fast; 3 values from 77.35 to 79.402 | pass |
+| capwidth | startup | 10.45 us (at most 50) at slow; 3 values from 10.23 to 10.45 | pass |
 | capwidth | logic_bench | there is no [[bench]] named logic yet | fail (pending) |
 | capwidth | logic_checks | there is no [[bench]] named logic yet | fail (pending) |
 | capwidth | reset_x | there is no [[bench]] named reset yet | fail (pending) |
@@ -78,8 +73,8 @@ schematic and say so. A row marked pending is listed in signoff/pending with its
 | capwidth | setup_fast | there is no [[bench]] named flow yet | fail (pending) |
 | capwidth | hold_slow | there is no [[bench]] named flow yet | fail (pending) |
 | capwidth | hold_fast | there is no [[bench]] named flow yet | fail (pending) |
-| capwidth | offset_drift | -0.870285 % FS (at least -1.5, at most 1.5) at slow sample 22; 40 values from -0.87028 to 0.56008 | pass |
-| capwidth | narrow_clean | 0 (at least 1) at slow; 3 values from 0 to 1, 1 outside | fail (pending) |
+| capwidth | offset_drift | 0.2763122 % FS (at least -1.5, at most 1.5) at slow sample 2; 40 values from -0.27453 to 0.27631 | pass |
+| capwidth | narrow_clean | 1 of 3 runs gave no value: at slow, the post of bench narrow exited with 1: Error: pwmeas: build/signoff/capwidth/spec/narrow/slow/narrow.txt has not settled: the width moved 14.7 ns (0.5572 to 0.5720 us) over two periods, more than 10 ns; see build/signoff/capwidth/spec/narrow/slow/post.log | error (pending) |
 <!-- results: end -->
 
 In the run above capwidth ended SIGNOFF FAIL only because ten rows that it missed (nonlinearity,
