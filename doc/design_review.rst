@@ -218,8 +218,8 @@ temperature run at tt 1.02 % FS (single-bench runs of 2026-12-23, extracted ca_c
 holds against the row's 0.5 % FS (0.398 to 0.481 % FS) after the inputs' booster was made stronger,
 though not against the plan's 0.4 % FS at tt and fast. F3's settling figure was mostly its bench's:
 biased as the IP biases the inputs, the 5 pF pin settles in 8.2 to 10.25 us. R12 is still open at
-slow, where the narrowest width (about 0.46 us) cycles with period 2, and the fast corner's
-pedestal (5.23 us) still leaves the full-scale pulse near T/2. A change of the ramp's steering
-and the pedestal DAC's unit stack that narrows the pedestal's corner spread was built on a branch
-and is not yet merged or run in the whole circuit. The figures of the CI run are in the README's
+slow, where the narrowest width (about 0.56 us) alternates by about 30 ns with period 2. In the
+CI run of 3501d12 (extracted ca_core), after the ramp's steering, the pedestal DAC's new units
+and the core layout's short commutated drains, the pedestal reads 4.71, 4.86 and 4.96 us and the
+nonlinearity 0.12, 0.03 and 0.50 % FS at tt, slow and fast, all points settled. The figures of the CI run are in the README's
 results table, and each open case is a row of signoff/pending.

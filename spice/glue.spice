@@ -29,9 +29,9 @@ XPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.2
 XPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends glue_nand2
 * transmission gate, on while C = 1 (CB = 0); L = 1 keeps its leakage off the held nodes
-.subckt glue_tg A B C CB VDD VSS l=1
-XN A C B VSS sky130_fd_pr__nfet_01v8 w=0.42 l={l} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP A CB B VDD sky130_fd_pr__pfet_01v8 w=0.42 l={l} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.subckt glue_tg A B C CB VDD VSS
+XN A C B VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP A CB B VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends glue_tg
 
 * ---- clock, test ----
