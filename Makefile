@@ -39,8 +39,19 @@ build/layout/ca_core.gds: layout/ca_core.tcl $(wildcard spice/*.spice)
 lock:
 	signoff lock
 
+# The configurations run side by side, each into its own log, which is printed when both are done.
+# The drawn core's DRC, LVS and extraction then overlap the whole circuit's benches.
 signoff: cosim layout
-	@failed=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || failed=1; done; exit $$failed
+	@mkdir -p build/logs; \
+	for c in $(CONFIGS); do \
+	    name=$$(basename $$c .toml); \
+	    (signoff run $$c > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.rc) & \
+	done; wait; \
+	failed=0; for c in $(CONFIGS); do \
+	    name=$$(basename $$c .toml); \
+	    echo "== signoff run $$c"; cat build/logs/$$name.log; \
+	    test "$$(cat build/logs/$$name.rc 2>/dev/null)" = 0 || failed=1; \
+	done; exit $$failed
 
 pending:
 	@echo "== signoff/pending: what is not met or not built yet"

@@ -12,6 +12,10 @@
 .param gt   = 8
 .include coded.inc
 
+* At slow the first pulse comes out near 1.25 us and decays about 0.6 a period, so ten periods
+* leave it some 15 ns from settled. Sixteen periods settle every corner.
+.param settle_periods = 16
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -15,6 +15,9 @@
 .param dcx   = {0.29p * (rcase - 2 * floor(rcase / 2))}
 .include coded.inc
 
+* The OT = 0 cases decay as slowly as the narrow bench's, so they run as long.
+.param settle_periods = 16
+
 .csparam range_case = {rcase}
 
 .control

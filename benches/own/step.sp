@@ -2,7 +2,7 @@
 * Whole circuit as transistors, typical codes. The sensor follows a clamped-plate model,
 * CX(p) = CR artanh(sqrt(u)) / sqrt(u) with u = p / 1.6444 atm (Integrated pressure sensors,
 * section 1.3). The pressure is 0.4 atm, steps to 1.2 atm at period 30 and back at period 65, each
-* edge 20 us long. OUT and the pressure go to step.txt; the post lists every whole pulse.
+* edge 20 us long. OUT, the pressure, CK and EQ go to step.txt; the post lists every whole pulse.
 .param vdd=1.8
 .param vsup={vdd}
 .param cx_low={0.19p * atanh(sqrt(0.4 / 1.6444)) / sqrt(0.4 / 1.6444)}
@@ -20,8 +20,8 @@ bsx vs inx i = ddt((cxp(v(press)) - cx_low) * v(vs, inx))
 .control
 set wr_singlescale
 set wr_vecnames
-save v(out) v(press)
+save v(out) v(press) v(ck) v(xdut.eq)
 tran 20n 5000u
-wrdata step.txt v(out) v(press)
+wrdata step.txt v(out) v(press) v(ck) v(xdut.eq)
 .endc
 .end

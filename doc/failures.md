@@ -811,10 +811,11 @@ blocks schematic).
   about 0.6 a period, and a 16 ns step in the eighth period leaves the last pair means 15.3 ns
   apart, so the ten-period run fails the 10 ns rule. Run for 16 periods
   (`--at settle_periods=16`), it settles at 0.603 us (0.2 ns over the last periods), clean.
-  Open: either the narrow bench runs longer, or the start state for OT = 0 starts vd nearer its
-  settled level at the CK fall (8.7 mV above it now, at slow). It was left high on purpose,
+  The start state for OT = 0 was left 8.7 mV above the settled level of vd at the CK fall,
   because a start that is too low loses the first pulse (see "The refitted start lost the first
-  pulse at OT = 0").
+  pulse at OT = 0"). The same short run failed the rule at tt in the CI run of 71f0c40 (10.5 ns).
+  Fix: the narrow and range benches run 16 periods. The narrow bench at tt then gives 0.530 us,
+  3.5 ns over the last periods, clean (signoff sim, 2026-12-23, extracted ca_core).
 
 The figures after the third attempt are given in the table below (runs nl, narrow and temp,
 extracted core, other blocks schematic; narrow with 16 periods).
