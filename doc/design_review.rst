@@ -223,3 +223,20 @@ CI run of 3501d12 (extracted ca_core), after the ramp's steering, the pedestal D
 and the core layout's short commutated drains, the pedestal reads 4.71, 4.86 and 4.96 us and the
 nonlinearity 0.12, 0.03 and 0.50 % FS at tt, slow and fast, all points settled. The figures of the CI run are in the README's
 results table, and each open case is a row of signoff/pending.
+
+7. State after the own runs of 840d01e
+======================================
+
+The own runs of 2026-12-23 and 24 (``doc/own-runs.md``, extracted ca_core, other blocks
+schematic) give F2, F3, F5 and R16 their figures. F2 and R12 hold over the whole width range at
+tt and fast, where every case inside the range is one clean pulse a period, and the narrow row
+(GT = 8) holds at every corner. At slow the narrowest width alternates with period 2 at GT = 0
+and 15 (signoff/pending, range-narrow-slow). F3 holds against misfires, since no pin load from 0
+to 5 pF gives anything but one clean pulse a period, but one 5 pF pin against an empty one moves
+the full-scale width by up to 1.24 % FS (pins-capacitance). R16 holds: the fast full-scale pulse
+ends 0.40 us before T/2, and the codes that ask for more than T/2 (OT = 31 with GT = 0, and with
+GT = 15 at fast) clip with EQ firing. F5 is built and run: the step is followed within 1 % FS in
+four and five periods, and two spontaneous width errors at constant pressure stay open
+(step-event). The ``.ci/run`` of 840d01e met every transistor row at the three corners on the
+extracted core except cmfb_stability (50.8 deg at fast, five recorded attempts), and took 72
+minutes (ci-time).

@@ -66,8 +66,9 @@ foreach name $configs {
 
 # ---- into the README ----
 set stamp [clock format $newest -format "%Y-%m-%d %H:%M UTC" -gmt 1]
+if {[catch {exec git rev-parse --short HEAD} commit]} { fail "can't name the commit of the run: $commit" }
 set body [list \
-    "Made by tools/results.tcl from \`make test\` ($stamp), the command that CI runs: \`signoff run\` on" \
+    "Made by tools/results.tcl from \`make test\` of $commit ($stamp), the command that CI runs: \`signoff run\` on" \
     "each configuration in signoff/. Verdicts: [join $verdicts {, }]. In capwidth every" \
     "whole-circuit figure simulates the drawn core ca_core as extracted from its layout (capacitance" \
     "only) and every other block as its schematic; benches that open a loop inside ca_core use its" \

@@ -39,7 +39,7 @@ and the datasheet.
 ## Results
 
 <!-- results: begin -->
-Made by tools/results.tcl from `make test` of 3501d12 (`.ci/run` in a fresh clone with an empty HOME, 2026-12-23 19:16 UTC), the command that CI runs: `signoff run` on
+Made by tools/results.tcl from `make test` of 840d01e (2026-12-24 01:52 UTC), the command that CI runs: `signoff run` on
 each configuration in signoff/. Verdicts: ca_core SIGNOFF PASS, capwidth SIGNOFF OPEN. In capwidth every
 whole-circuit figure simulates the drawn core ca_core as extracted from its layout (capacitance
 only) and every other block as its schematic; benches that open a loop inside ca_core use its
@@ -48,18 +48,18 @@ schematic and say so. A row marked pending is listed in signoff/pending with its
 | configuration | row | result | status |
 |---|---|---|---|
 | ca_core | core_offset | -1.22523 % FS (at least -20, at most 20) at slow sample 35; 40 values from -1.2252 to 1.011 | pass |
-| capwidth | nonlinearity | 0.495898 % FS (at most 1) at fast; 3 values from 0.034657 to 0.4959 | pass |
+| capwidth | nonlinearity | 0.492442 % FS (at most 1) at fast; 3 values from 0.016935 to 0.49244 | pass |
 | capwidth | offset | -12.0965 % FS (at least -20, at most 20) at slow sample 19; 40 values from -12.097 to 3.1937 | pass |
-| capwidth | temperature | 3 of 3 runs gave no value: at tt, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/signoff/capwidth/spec/temp/tt/run.log | error (pending) |
-| capwidth | supply | 1 of 3 runs gave no value: at slow, the post of bench supply exited with 1: Error: pwmeas: build/signoff/capwidth/spec/supply/slow/supply_0_1.98.txt has not settled: the width moved 19.9 ns (4.8949 to 4.8750 us) over two periods, more than 10 ns; see build/signoff/capwidth/spec/supply/slow/post.log | error (pending) |
+| capwidth | temperature | 1.24987 % FS (at most 1.5) at fast; 3 values from 0.37665 to 1.2499 | pass |
+| capwidth | supply | 0.186009 % FS (at most 0.5) at slow; 3 values from 0.05962 to 0.18601 | pass |
 | capwidth | jitter | 0.4809881 % FS (at most 0.5) at fast; 3 values from 0.39812 to 0.48099 | pass |
-| capwidth | power | 17.006 uW (at most 60) at tt | pass |
+| capwidth | power | 17.0058 uW (at most 60) at tt | pass |
 | capwidth | selftest | 344 TCK ticks (at least 339, at most 367) at tt; 3 values from 344 to 352 | pass |
 | capwidth | model | there is no [[bench]] named model yet | fail (pending) |
-| capwidth | pedestal_typical | 4.70987 us (at least 4.65, at most 5.35) at tt | pass |
-| capwidth | span_typical | 17.4059 us (at least 17.15, at most 17.85) at tt | pass |
-| capwidth | pedestal | 4.70987 us (at least 4.3, at most 5.7) at tt; 3 values from 4.7099 to 4.9599 | pass |
-| capwidth | span | 15.4417 us (at least 15.3, at most 20) at slow; 3 values from 15.442 to 19.642 | pass |
+| capwidth | pedestal_typical | 4.7112 us (at least 4.65, at most 5.35) at tt | pass |
+| capwidth | span_typical | 17.4045 us (at least 17.15, at most 17.85) at tt | pass |
+| capwidth | pedestal | 4.7112 us (at least 4.3, at most 5.7) at tt; 3 values from 4.7112 to 4.9604 | pass |
+| capwidth | span | 15.4392 us (at least 15.3, at most 20) at slow; 3 values from 15.439 to 19.641 | pass |
 | capwidth | cmfb_stability | 50.7643 deg (at least 60) at fast; 3 values from 50.764 to 56.563, 3 outside | fail (pending) |
 | capwidth | buffer_stability | 88.3801 deg (at least 60) at fast; 3 values from 88.38 to 89.234 | pass |
 | capwidth | input_stability | 77.3502 deg (at least 60) at fast; 3 values from 77.35 to 79.402 | pass |
@@ -74,18 +74,20 @@ schematic and say so. A row marked pending is listed in signoff/pending with its
 | capwidth | hold_slow | there is no [[bench]] named flow yet | fail (pending) |
 | capwidth | hold_fast | there is no [[bench]] named flow yet | fail (pending) |
 | capwidth | offset_drift | 0.2763122 % FS (at least -1.5, at most 1.5) at slow sample 2; 40 values from -0.27453 to 0.27631 | pass |
-| capwidth | narrow_clean | 1 of 3 runs gave no value: at slow, the post of bench narrow exited with 1: Error: pwmeas: build/signoff/capwidth/spec/narrow/slow/narrow.txt has not settled: the width moved 14.7 ns (0.5572 to 0.5720 us) over two periods, more than 10 ns; see build/signoff/capwidth/spec/narrow/slow/post.log | error (pending) |
+| capwidth | narrow_clean | 1 (at least 1) at tt; 3 values from 1 to 1 | pass |
 <!-- results: end -->
 
-In the run above capwidth ended SIGNOFF FAIL only because ten rows that it missed (nonlinearity,
-offset, temperature, supply, power, pedestal_typical, span_typical, pedestal, span and
-narrow_clean) were not yet on signoff/pending. They were then
-entered there with that run's figures; the run itself was not repeated.
+In that run every row on transistors was met at tt, slow and fast, except cmfb_stability, whose five
+recorded attempts are in doc/failures.md. The rows still open are those of the model, the logic
+bench, the reset test and the OpenROAD flow, which are not built yet. The own runs of the width range,
+the pin loads and the pressure step are recorded in doc/own-runs.md, and their misses in
+signoff/pending.
 
 ## Commands
 
     make test     # what CI runs: the measurement and logic tests, the layout of ca_core,
-                  # signoff run on every configuration in signoff/, then signoff/pending
+                  # signoff run on every configuration in signoff/ (side by side, each into
+                  # build/logs/), then signoff/pending
     make layout   # ca_core drawn from its netlist into build/layout/ca_core.gds
     make demo     # the whole circuit at typical over the sensor's pressure range
 

@@ -832,3 +832,30 @@ extracted core, other blocks schematic; narrow with 16 periods).
 
 The nonlinearity at fast is still the current amplifier's memory of where IM sat (above), and the
 slightly higher pedestal there (+74 ns) moves it from 1.48 to 1.51 % FS.
+
+## Own runs of 2026-12-24
+
+Figures from `make range`, `make pins` and `make step` on the circuit of 71f0c40 (extracted
+ca_core, other blocks schematic), recorded in doc/own-runs.md.
+
+- **The narrowest width at slow alternates, and grows with GT = 0.** At OT = 0 and dC = 0 every
+  period holds one pulse and EQ stays low, but the width alternates with period 2: by about
+  +-15 ns with GT = 15, and with GT = 0 from +-15 ns to 0.494 and 0.616 us by period 16. GT = 0
+  carries the least IM, so phase B falls slowest there, and a pulse whose Q rises after the CK
+  fall loses more width than vd lost at the fall (the loop's gain a period passes two, as in "The
+  narrowest width at slow alternates" above). The case is the clean-pulse budget's, with phase B
+  at 14.5 mV/us against 20 (signoff/pending, phase-b-slope). Not mended: the pedestal trim's
+  reach sets the narrowest width, and the slope waits on a CMFB with less capacitance. Open.
+- **A spontaneous width error at constant pressure.** In the 100-period step run at tt, with
+  the pressure steady at 1.2 atm, period 40 came out 1.59 us long (about 21 fC more on CI at the
+  CK fall, taking phase B at 14.5 mV/us and CI at 0.91 pF) and decayed over five periods, and period 49 came out 0.18 us long. EQ stayed low all
+  through, so the clip detector is ruled out. The run saved OUT, CK and EQ only. Open.
+- **CI took 72 minutes, over the hour.** The `.ci/run` of 840d01e (fresh clone, empty HOME, idle
+  machine) took 72 min 16 s of wall time and 438 CPU-minutes in all. signoff starts the benches
+  in the order of the rows, so the selftest bench, the longest single run (about 35 minutes a
+  corner under full load), began 23 minutes in and set the end. The two configurations now run
+  side by side, which saves only the 2.5 minutes of ca_core. Attempt: TCK made as a 4 MHz d_osc
+  clock into the sequencer, in place of the analog source. The runs took 13 to 14.5 minutes a
+  corner on an idle machine, but at tt and slow ngspice stopped with "time reversal in Icarus
+  Shim VPI", because a rejected time step went back behind a TCK event that Icarus had already
+  taken, so the change was withdrawn. Open.

@@ -234,6 +234,7 @@ offset after ca revision 2 landed.
 | input (PM deg) | 80.9 | 77.7 | 80.6 | 78.1 | 78.4 | 80.2 |
 | cmfb (PM deg, lowest of vd = 0 and the ends) | 57.2 | 49.9 | 56.3 | 50.9 | 51.9 | 55.4 |
 | offset (% FS, nominal sample) | 7.9 | 125.6 | -2.5 | 0.1 | -0.1 | -2.7 |
+| glue (EQ at us / extra EQ ns / truth errors) | 150, 250 / 0 / 0 | 150, 250 / 14 / 0 | 150, 250 / 0.1 / 0 | 150, 250 / 0 / 0 | 150, 250 / 0.1 / 0 | 150, 250 / 20 / 0 |
 
 The reference current drops to 76.5 nA at slow_hv and 72 nA at the slow corner itself, below the
 plan's 100 to 200 nA; it cancels in the width, and every block that uses it worked there. The
@@ -241,7 +242,10 @@ servo's swing moves from 0.571 to 0.638 V over the crossings; the swing also can
 misses 60 deg at every crossing, as at the three corners (signoff/pending). The offset bench at
 slow_hv and fast_lv starts its ramp from the state of the corner that its supply names (ramp_ic.inc
 picks the corner by VDD), so those two figures are not valid yet, and the core at fast with 1.62 V
-is listed as open. The glue bench and the whole circuit were not run at the crossings.
+is listed as open. The glue bench (sampled flags, the design of 71f0c40) was run at the six
+crossings on 2026-12-24 with `signoff sim benches/crossings.toml glue`: EQ rises at 150 and 250 us
+only, as planted, with at most 20 ns of extra EQ, and the narrowest and widest pulses pass. The
+whole circuit was not run at the crossings.
 
 ## Supply: the ramp's and DACs' share (`supply_parts`)
 
@@ -478,3 +482,75 @@ attempt 3 pdac gives the figures below.
 | pedestal step 15->16 (% FS) | 1.47 | 1.52 | 1.47 |
 | pdac LSB / leakage of the off sets at OT = 0 (pA) | 209 / 1.9 | 216 / 1.9 | 206 / 10.5 |
 | Iped change over 0.35 to 0.7 V at the port (%) | 0.13 | 0.11 | 0.18 |
+
+## Range, pins and step on 71f0c40 (`make range`, `make pins`, `make step`)
+
+Run on 2026-12-23 and 24 on the circuit of 71f0c40 (clip detector on sampled flags, pdac with
+two fixed units, core with short commutated drains), extracted ca_core, other blocks schematic,
+with `signoff sim signoff/capwidth.toml BENCH --corner tt,slow,fast`. The range cases ran 16
+periods each and the pin cases 10. EQ was read from each run's own trace.
+
+The range cases are given in the table below. Each settled width is the mean of the last two
+pulses, and "clean" means one whole pulse in each of the last four periods, EQ low and the
+10 ns rule met.
+
+| OT | GT | dC (pF) | tt (us) | slow (us) | fast (us) |
+|---|---|---|---|---|---|
+| 0 | 0 | 0 | 0.536, clean | 0.494 and 0.616 in turn, not settled | 0.728, clean |
+| 0 | 0 | 0.29 | 19.986, clean | 17.826, clean | 22.611, clean |
+| 0 | 15 | 0 | 0.532, clean | 0.548 and 0.562 in turn, 10.3 ns over two periods | 0.709, clean |
+| 0 | 15 | 0.29 | 16.104, clean | 14.398, clean | 18.200, clean |
+| 31 | 0 | 0 | 8.639, clean | 8.902, clean | 8.952, clean |
+| 31 | 0 | 0.29 | over range | over range | over range |
+| 31 | 15 | 0 | 8.640, clean | 8.909, clean | 8.911, clean |
+| 31 | 15 | 0.29 | 24.292, clean | 22.782, clean | over range |
+
+The clip detector stays silent in every case inside the range. Over range the pulse is clipped at
+T/2 and EQ fires the period after, so the widths repeat a short cycle: 24.69, 25.00 and 18.19 us
+at tt, 24.18, 25.00, 14.66 and 21.99 us at slow, and 25.00 and 21.27 us at fast for OT = 31 and
+GT = 0. OT = 31 with GT = 15 at fast asks for about 26.4 us and cycles through 24.72, 25.00 and
+19.25 us. At slow the narrowest cases keep one pulse a period with EQ low but alternate with
+period 2, and with GT = 0 the alternation grows (0.545, 0.607, 0.494, 0.616 us in periods 13 to
+16). This is listed in signoff/pending (range-narrow-slow). With GT = 8 the narrow bench is clean
+at every corner.
+
+The pin cases are given in the table below, as the settled width and its change against the
+bench's own 1 pF pins. Every case holds one clean pulse a period with EQ low. The slow case with
+both pins at 0 pF moved 21.4 ns over the last two of ten periods and was run again for 16
+periods, and that run is the one listed.
+
+| dC | INX, INR (pF) | tt (us, % FS) | slow (us, % FS) | fast (us, % FS) |
+|---|---|---|---|---|
+| 0 | 1, 1 | 4.7112 | 4.8624 | 4.9604 |
+| 0 | 0, 0 | 4.7107, -0.00 | 4.8668, +0.03 | 4.9596, -0.00 |
+| 0 | 5, 5 | 4.7112, +0.00 | 4.8661, +0.02 | 4.9585, -0.01 |
+| 0 | 0, 5 | 4.6155, -0.55 | 4.8200, -0.24 | 4.8723, -0.50 |
+| 0 | 5, 0 | 4.8120, +0.58 | 4.9139, +0.29 | 5.0457, +0.49 |
+| 0.29 pF | 1, 1 | 22.1157 | 20.3016 | 24.6014 |
+| 0.29 pF | 0, 0 | 22.0979, -0.10 | 20.3094, +0.04 | 24.5737, -0.16 |
+| 0.29 pF | 5, 5 | 22.2068, +0.52 | 20.2733, -0.16 | 24.7221, +0.69 |
+| 0.29 pF | 0, 5 | 21.9727, -0.82 | 20.2151, -0.49 | 24.4855, -0.66 |
+| 0.29 pF | 5, 0 | 22.3320, +1.24 | 20.3684, +0.38 | 24.8142, +1.22 |
+
+A package that loads one pin with 5 pF and the other not at all still moves the full-scale width
+by up to 1.24 % FS and the pedestal by up to 0.58 % FS, against the goal of 0.5 % FS
+(signoff/pending, pins-capacitance). The full-scale pulse at fast ends 0.40 us before T/2 with the
+1 pF pins.
+
+The step bench (100 periods at tt through the clamped-plate sensor model, OUT, CK and EQ saved)
+gives every whole pulse as listed in the table below, in us.
+
+| periods | widths (us) |
+|---|---|
+| 1 to 30 (0.4 atm, from the start state) | 5.891, 5.858, 5.833, 5.816, 5.805, then 5.795 to 5.804 |
+| 31 to 39 (1.2 atm from period 31) | 7.398, 9.159, 9.847, 10.120, 10.222, 10.289, 10.292, 10.295, 10.289 |
+| 40 to 48 | 11.880, 10.930, 10.536, 10.387, 10.325, 10.304, 10.333, 10.305, 10.298 |
+| 49 to 65 | 10.473, 10.366, 10.321, 10.312, 10.295, then 10.282 to 10.294 |
+| 66 to 75 (0.4 atm from period 66) | 8.523, 6.963, 6.301, 6.009, 5.889, 5.837, 5.816, 5.807, 5.800, 5.796 |
+| 76 to 100 | 5.795 to 5.801 |
+
+The loop follows the step both ways and comes within 1 % FS (0.175 us) of its new level four
+periods after the rise and five after the fall, settling at 5.798 us at 0.4 atm and about 10.29 us at 1.2 atm. No EQ
+pulse rose in the run, but at constant pressure period 40 came out 1.59 us long and decayed over
+five periods, and period 49 came out 0.18 us long (signoff/pending, step-event). Its cause was not
+isolated in this run.
