@@ -239,4 +239,4 @@ GT = 15 at fast) clip with EQ firing. F5 is built and run: the step is followed 
 four and five periods, and two spontaneous width errors at constant pressure stay open
 (step-event). The ``.ci/run`` of 840d01e met every transistor row at the three corners on the
 extracted core except cmfb_stability (50.8 deg at fast, five recorded attempts), and took 72
-minutes (ci-time).
+minutes. The run of d5f7719 gave the same figures in 79 minutes (ci-time).

@@ -35,7 +35,9 @@ set pending {}
 if {[file readable signoff/pending]} {
     foreach line [split [slurp signoff/pending] "\n"] {
         if {[regexp {^\s*(#|$)} $line]} continue
-        dict set pending [lindex $line 0] 1
+        # the key is the first word; the reason is free text, not a Tcl list
+        regexp {^\s*(\S+)} $line -> key
+        dict set pending $key 1
     }
 }
 

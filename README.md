@@ -39,7 +39,7 @@ and the datasheet.
 ## Results
 
 <!-- results: begin -->
-Made by tools/results.tcl from `make test` of 840d01e (2026-12-24 01:52 UTC), the command that CI runs: `signoff run` on
+Made by tools/results.tcl from `make test` of d5f7719 (2026-12-24 03:44 UTC), the command that CI runs: `signoff run` on
 each configuration in signoff/. Verdicts: ca_core SIGNOFF PASS, capwidth SIGNOFF OPEN. In capwidth every
 whole-circuit figure simulates the drawn core ca_core as extracted from its layout (capacitance
 only) and every other block as its schematic; benches that open a loop inside ca_core use its
@@ -77,7 +77,7 @@ schematic and say so. A row marked pending is listed in signoff/pending with its
 | capwidth | narrow_clean | 1 (at least 1) at tt; 3 values from 1 to 1 | pass |
 <!-- results: end -->
 
-In that run every row on transistors was met at tt, slow and fast, except cmfb_stability, whose five
+In that run, as in the one of 840d01e, every row on transistors was met at tt, slow and fast, except cmfb_stability, whose five
 recorded attempts are in doc/failures.md. The rows still open are those of the model, the logic
 bench, the reset test and the OpenROAD flow, which are not built yet. The own runs of the width range,
 the pin loads and the pressure step are recorded in doc/own-runs.md, and their misses in

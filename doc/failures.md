@@ -851,7 +851,8 @@ ca_core, other blocks schematic), recorded in doc/own-runs.md.
   CK fall, taking phase B at 14.5 mV/us and CI at 0.91 pF) and decayed over five periods, and period 49 came out 0.18 us long. EQ stayed low all
   through, so the clip detector is ruled out. The run saved OUT, CK and EQ only. Open.
 - **CI took 72 minutes, over the hour.** The `.ci/run` of 840d01e (fresh clone, empty HOME, idle
-  machine) took 72 min 16 s of wall time and 438 CPU-minutes in all. signoff starts the benches
+  machine) took 72 min 16 s of wall time and 438 CPU-minutes in all, and the one of d5f7719 79 min
+  and 496 CPU-minutes, with the same figures. signoff starts the benches
   in the order of the rows, so the selftest bench, the longest single run (about 35 minutes a
   corner under full load), began 23 minutes in and set the end. The two configurations now run
   side by side, which saves only the 2.5 minutes of ca_core. Attempt: TCK made as a 4 MHz d_osc
