@@ -106,3 +106,28 @@ narrow:
 	$(SIM) narrow --corner $(CORNERS) -j 2
 vlag:
 	$(SIM) vlag --corner $(CORNERS) -j 2
+
+# The sequencer's logic bench around the model, its reset test and its stock OpenROAD flow. The
+# flow writes under build/own/logic_flow; its picture of the routed block is copied to doc/.
+.PHONY: logic reset flow
+logic:
+	$(SIM) logic --corner tt
+reset:
+	$(SIM) reset --corner tt
+flow:
+	tclsh flow/capwidth_seq.tcl
+	cp build/own/logic_flow/capwidth_seq.png doc/flow_capwidth_seq.png
+
+# The real-number model: its bench against the transistors at each corner, one corner at a time,
+# the committed parameter files from the bench's parameter step, and the model's transfer sweep.
+.PHONY: model model_params sweep
+model:
+	$(SIM) model --corner $(CORNERS) -j 1 --out build/own/model
+model_params:
+	@mkdir -p rtl/capwidth_model_params
+	for c in tt slow fast; do \
+	    $(SIM) model --corner $$c --at params_only=1 --out build/own/model_params_$$c; \
+	    cp build/own/model_params_$$c/spec/model/$${c}_params_only*/model_params.txt rtl/capwidth_model_params/$$c.txt || exit 1; \
+	done
+sweep:
+	tclsh tools/sweep.tcl

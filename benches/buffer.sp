@@ -1,13 +1,12 @@
 buffer -- rbuf: loop gain and phase margin of the ramp buffer as a follower
-* rbuf's unity-gain wire (OUT to INN) is opened by a Middlebrook voltage probe: a 0 V source
-* with AC 1 in series, DC closed. INN is a gate, so the probe's single injection is exact:
-* T = -v(out)/v(inn). Load at OUT: the sensor at full scale (CX 0.48 pF, CR 0.19 pF), 1 pF on
-* each sensor terminal, the current amplifier's inputs as 50 kOhm, 0.2 pF for stmux. IB comes
-* from the bias cell. The input sits at three levels over the ramp's window at every corner
-* (0.52 V at the bottom at fast to 1.33 V at the top at slow): 0.5, 0.9 and 1.35 V. Prints the lowest pm_deg, ugf_hz and gain_db (at 10 Hz) over them.
+* ---------------------------------------------------------------------------------------------
+* buffer.sp  loop gain of rbuf as a follower
+* ---------------------------------------------------------------------------------------------
+
 .param vdd=1.8
 .options num_threads=1
 
+* ---- bias cell, other outputs into diodes ----
 VDD vdd 0 {vdd}
 XB vdd 0 ibr ib ibc ibm ibk bias
 XL1 ibr ibr 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -15,10 +14,14 @@ XL3 ibc ibc 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4
 XL4 ibm ibm 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XL5 ibk ibk 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* ---- rbuf and its probe ----
+* Middlebrook voltage probe in the unity-gain wire, DC closed. INN is a gate, so the single
+* injection is exact: T = -v(out)/v(inn).
 Vin inp 0 1.2
 X1 vdd 0 inp inn out ib rbuf
 Vprobe inn out dc 0 ac 1
 
+* ---- load: sensor at full scale, pins, ca's inputs, stmux ----
 Cx out inx 0.48p
 Cr out inr 0.19p
 Cpv out 0 1p
@@ -28,6 +31,7 @@ Rx inx 0 50k
 Rr inr 0 50k
 Cst out 0 0.2p
 
+* three input levels span the ramp's window over the corners (0.52 to 1.33 V)
 .control
 set num_threads=1
 op

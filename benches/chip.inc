@@ -1,16 +1,18 @@
-* capwidth bench environment: the whole IP with its sensor, clock, trim pins and loads.
-* Included by the whole-circuit decks, which set the parameters:
-*   vsup  supply (the corner's {vdd} unless the deck sweeps it)
-*   dcx   CX - CR of the sensor (CR = 0.19 pF)
-* The sensor is the bench's (a MEMS part off chip): CX and CR on the common node VS, 1 pF from each
-* terminal to ground (pins and board). CK is 20 kHz through 1 kOhm with 5 ns edges, rising at t = 0.
-* TEST is driven from the deck's node testd through 1 kOhm. Trim pins are static at the typical codes, OT = 16 and GT = 8, tied through 1 kOhm. OUT carries a
-* 100 fF pin load.
+* ---------------------------------------------------------------------------------------------
+* chip.inc  whole IP with its sensor, clock, trim pins and loads
+* ---------------------------------------------------------------------------------------------
+
 .include ../spice/capwidth.spice
+
+* KLU takes about 13 % less CPU than Sparse on this netlist, side by side on one machine, with
+* widths inside the runs' own 3 ns scatter. The noise deck keeps Sparse, since KLU breaks .noise.
+.options klu
 .param per=50u
 .param cpinx=1p
 .param cpinr=1p
+* the including deck sets vsup and dcx (CX - CR)
 vdd vdd 0 {vsup}
+* CK 20 kHz, rising at t = 0; TEST from the deck's node testd
 vck ckd 0 pulse(0 {vsup} 0 5n 5n {per/2-5n} {per})
 rck ckd ck 1k
 rtst testd test 1k
@@ -25,6 +27,7 @@ rgt2 gt2 0 1k
 rgt1 gt1 0 1k
 rgt0 gt0 0 1k
 xdut vdd 0 ck test ot0 ot1 ot2 ot3 ot4 gt0 gt1 gt2 gt3 vs inx inr out capwidth
+* off-chip MEMS sensor, 1 pF from each terminal to ground, 100 fF on OUT
 csx vs inx {0.19p+dcx}
 csr vs inr 0.19p
 cpvs vs 0 1p

@@ -2,11 +2,7 @@ capwidth core: offset of ca_core alone at CX = CR, from charge balance on CI
 * ---------------------------------------------------------------------------------------------
 * core.sp  ca_core offset with the bench's own drive
 * ---------------------------------------------------------------------------------------------
-* The loop is opened: SIM is a bench waveform, as if OUT were high for 5 us after each CK fall
-* (periods 1 and 2) and 7 us (period 3), and CI is shorted by a 0 V source that reads its
-* current. With I0 and I1 the mean CI currents of periods 2 and 3, the loop would balance at
-* tau = 5 us - I0 (2 us) / (I1 - I0). Iped = 0.4 IM, so an ideal core gives exactly 5 us.
-* IB_CA and IB_CMFB come from the bias cell, as in the IP.
+
 .param vdd=1.8
 .param per=50u iim=9.9n iped={0.4*iim} idi=25n
 .options num_threads=1
@@ -30,6 +26,7 @@ vck ckd 0 pulse(0 {vdd} 0 5n 5n {per/2-5n} {per})
 rck ckd ck 1k
 vckb ckbd 0 pulse({vdd} 0 0 5n 5n {per/2-5n} {per})
 rckb ckbd ckb 1k
+* SIM as if OUT were high for 5 us after each CK fall, and 7 us in period 3
 vsim simd 0 pwl(0 {vdd} 30u {vdd} 30.005u 0 50u 0 50.005u {vdd} 80u {vdd} 80.005u 0
 + 100u 0 100.005u {vdd} 132u {vdd} 132.005u 0 150u 0 150.005u {vdd})
 rsim simd sim 1k
@@ -55,9 +52,12 @@ iiped iped 0 {iped}
 ciped iped 0 20f
 
 xcore vdd 0 ck ckb sim simb 0 vdd inx inr idi im iped ibca_c ibcm_c outp outn ca_core
+* CI shorted by a 0 V source that reads its current
 vci outp outn 0
 .save i(vci) v(outp) v(outn) i(vmca) i(vmcm)
 
+* balance at tau = 5 us - I0 (2 us) / (I1 - I0), with I0 and I1 the mean CI currents of periods
+* 2 and 3; an ideal core gives exactly 5 us, because Iped = 0.4 IM here
 .tran 20n 150u
 .meas tran i0 avg i(vci) from=50u to=100u
 .meas tran i1 avg i(vci) from=100u to=150u

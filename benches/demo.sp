@@ -1,13 +1,16 @@
 * capwidth demo: the whole circuit at typical over the sensor's pressure range
-* Sensor: a clamped plate, CX(p) = CR artanh(sqrt(u)) / sqrt(u), u = p / 1.6444 atm (Integrated
-* pressure sensors, section 1.3), CR = 0.19 pF: 0.19 pF at 0 atm, 0.48 pF at 1.6 atm. Prints the
-* pressure, CX and the settled pulse width for 0, 0.4, 0.8, 1.2 and 1.6 atm.
+* ---------------------------------------------------------------------------------------------
+* demo.sp  whole circuit over the sensor's pressure range
+* ---------------------------------------------------------------------------------------------
+
 .param vdd=1.8
 .param vsup={vdd}
 .param dcx=0
 .param p=0
 .include normal.inc
 .include settle.inc
+* clamped-plate sensor: CX(p) = CR artanh(sqrt(u)) / sqrt(u), u = p / 1.6444 atm, CR = 0.19 pF
+* (Integrated pressure sensors, section 1.3)
 .control
 set wr_singlescale
 set wr_vecnames

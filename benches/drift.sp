@@ -1,18 +1,11 @@
 capwidth drift: offset of ca_core at -40, 27 and 85 C in one mismatch sample
 * ---------------------------------------------------------------------------------------------
-* drift.sp  offset drift of ca_core over temperature, trimmed at 27 C
+* drift.sp  offset drift of ca_core over temperature
 * ---------------------------------------------------------------------------------------------
-* The loop is opened: SIM is a bench waveform, as if OUT were high for 5 us after each CK fall
-* (periods 1 and 2) and 7 us (period 3), and CI is shorted by a 0 V source that reads its
-* current. With I0 and I1 the mean CI currents of periods 2 and 3, the loop would balance at
-* tau = 5 us - I0 (2 us) / (I1 - I0). Iped = 0.4 IM, so an ideal core gives exactly 5 us.
-* One deck runs the three temperatures so that the sample keeps its mismatch. The part is
-* trimmed at 27 C, so drift_pct_fs is the larger change at -40 or 85 C, with its sign.
-* IB_CA and IB_CMFB come from the bias cell and move with temperature as in the IP, while the
-* steered sinks IDI, IM and IPED are fixed.
+
 .param vdd=1.8
 .param per=50u iim=9.9n iped={0.4*iim} idi=25n
-.options num_threads=1
+.options num_threads=1 klu
 .include ../spice/ca_core.spice
 
 vdd vdd 0 {vdd}
@@ -30,6 +23,7 @@ vck ckd 0 pulse(0 {vdd} 0 5n 5n {per/2-5n} {per})
 rck ckd ck 1k
 vckb ckbd 0 pulse({vdd} 0 0 5n 5n {per/2-5n} {per})
 rckb ckbd ckb 1k
+* SIM as if OUT were high for 5 us after each CK fall, and 7 us in period 3
 vsim simd 0 pwl(0 {vdd} 30u {vdd} 30.005u 0 50u 0 50.005u {vdd} 80u {vdd} 80.005u 0
 + 100u 0 100.005u {vdd} 132u {vdd} 132.005u 0 150u 0 150.005u {vdd})
 rsim simd sim 1k
@@ -55,9 +49,13 @@ iiped iped 0 {iped}
 ciped iped 0 20f
 
 xcore vdd 0 ck ckb sim simb 0 vdd inx inr idi im iped ibca_c ibcm_c outp outn ca_core
+* CI shorted by a 0 V source that reads its current
 vci outp outn 0
 .save i(vci) v(outp) v(outn) i(vmca) i(vmcm)
 
+* balance at tau = 5 us - I0 (2 us) / (I1 - I0), as in the core bench
+* One deck runs the three temperatures so that the sample keeps its mismatch. The steered sinks
+* are fixed, and the bias cell moves with temperature.
 .control
 set num_threads=1
 let k = 0

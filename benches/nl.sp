@@ -1,12 +1,14 @@
 * capwidth nl bench: pulse width at dC = 0, 0.0725, 0.145, 0.2175, 0.29 pF, typical trim codes
-* Whole circuit as transistors (schematic). Each point runs settle_periods periods (start.inc)
-* from near balance and writes OUT. The post takes the mean of the last two whole pulses, fails
-* a point that has not settled, and prints pedestal_us, span_us and nl_pct_fs (end-point, % FS).
+* ---------------------------------------------------------------------------------------------
+* nl.sp  transfer and nonlinearity of the whole circuit
+* ---------------------------------------------------------------------------------------------
+
 .param vdd=1.8
 .param vsup={vdd}
 .param dcx=0
 .include normal.inc
 .include settle.inc
+* five points from dC = 0 to full scale, schematic, typical trim codes
 .control
 set wr_singlescale
 set wr_vecnames

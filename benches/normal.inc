@@ -1,3 +1,6 @@
-* capwidth bench environment in normal operation: the whole IP (chip.inc) with TEST held low.
+* ---------------------------------------------------------------------------------------------
+* normal.inc  whole IP in normal operation, TEST low
+* ---------------------------------------------------------------------------------------------
+
 .include chip.inc
 vtst testd 0 0

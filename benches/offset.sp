@@ -1,13 +1,10 @@
+* capwidth offset: core offset with ramp, bias, self-test pair and DACs
 * ---------------------------------------------------------------------------------------------
 * offset.sp  offset of the core with ramp, bias and DACs
 * ---------------------------------------------------------------------------------------------
-* ca_core, bias, ramp, stmux and both DACs as transistors, CX = CR = 0.19 pF, 5 pF on each pin.
-* The loop is opened: SIM is a bench waveform, as if OUT were high for 5 us after each CK fall,
-* and 7 us in period 9, and CI is shorted by a 0 V source that reads its current. With I0 the
-* mean CI current of periods 8 and 10 and I1 that of period 9, the loop would balance at
-* tau = 5 us - I0 (2 us) / (I1 - I0). The figure holds the corner's own pedestal error too.
+
 .param vdd=1.8
-.options num_threads=1
+.options num_threads=1 klu
 .include ../spice/ramp.spice
 .include ../spice/ca_core.spice
 .include ramp_ic.inc
@@ -21,6 +18,7 @@ vckb ckbd 0 pulse({vdd} 0 0 5n 5n {25u-5n} 50u)
 rckb ckbd ckb 1k
 
 * SIM, one period a line
+* as if OUT were high for 5 us after each CK fall, and 7 us in period 9
 * The servo gains only 0.4 a period at slow, and a seed's mismatch moves its settled hold
 * voltage by up to 10 mV from the start state. Eight periods pass before the 7 us period, and
 * periods 8 and 10 bracket it, so that the drift that is left cancels.
@@ -60,19 +58,21 @@ xcore vdd 0 ck ckb sim simb 0 vdd inx inr idi im iped ibca ibcm outp outn ca_cor
 xmdac vdd 0 irm 0 0 0 vdd im imu mdac
 xpdac vdd 0 imu 0 0 0 0 vdd iped pdac
 
-* sensor and pins
+* sensor at CX = CR, 5 pF pins
 csx vs inx 0.19p
 csr vs inr 0.19p
 cpvs vs 0 1p
 cpx inx 0 5p
 cpr inr 0 5p
 
+* CI shorted by a 0 V source that reads its current
 vci outp outn 0
 
 .save i(vci) v(xramp.vh) v(xramp.vr) v(xst.q)
 .tran 20n 500u
 
 * ---- balance ----
+* I0 from periods 8 and 10, I1 from period 9; the figure holds the corner's own pedestal error too
 .meas tran i8  avg i(vci) from=350u to=400u
 .meas tran i9  avg i(vci) from=400u to=450u
 .meas tran i10 avg i(vci) from=450u to=500u

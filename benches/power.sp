@@ -1,17 +1,15 @@
 * capwidth power bench: supply power of the whole IP in normal operation, at dC = 0.145 pF
-* ------------------------------------------------------------------------------------------------
+* ---------------------------------------------------------------------------------------------
 * power.sp  supply power at typical
-* ------------------------------------------------------------------------------------------------
+* ---------------------------------------------------------------------------------------------
 
-* Whole circuit as transistors (schematic). The supply current is averaged over the last two
-* periods, and the post fails the run unless the width has settled by then. The bench's own
-* sources (clock, pins) are not counted.
 .param vdd  = 1.8
 .param vsup = {vdd}
 .param dcx  = 0.145p
 .include normal.inc
 .include settle.inc
 
+* averaged over the last two periods; the bench's own sources are not counted
 .control
 set wr_singlescale
 set wr_vecnames

@@ -2,9 +2,8 @@
 * ramp_ic.inc  start state of the ramp and its servo
 * ------------------------------------------------------------------------------------------------
 
-* For decks that place the ramp at the top level (instance xramp). Values as in start.inc.
-
 * ---- corner ----
+* for decks with the ramp at the top level (xramp); values as in start.inc
 * The process is read from the kit's corner shift of the lvt NMOS threshold (+19 mV at ss, -19 mV
 * at ff), the device whose threshold VH sits on. The supply cannot name the corner, because the
 * crossings and the supply benches move it away from the corner's own. ngspice gives .param no

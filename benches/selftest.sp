@@ -1,26 +1,30 @@
 * capwidth selftest bench: the whole circuit and the self-test sequencer, SDO decoded
-* The IP as transistors (schematic) with the sensor left at full scale (dC = 0.29 pF), so a swap
-* that fails shows as a count near 720; the sequencer (rtl/capwidth_seq.sv) runs in Icarus
-* through d_cosim, built by `make cosim` into build/seq/capwidth_seq_cosim.vvp. TCK is 4 MHz and
-* CK 20 kHz, both from t = 0 (CK edges on TCK rising edges), each through 1 kOhm with 5 ns edges;
-* RST_N rises at 1 us and START pulses at 10 us. The sequencer raises TEST at the next CK rise,
-* waits 8 periods, counts TCK falling edges with OUT high over 8 periods and shifts a start bit and
-* 12 bits MSB first on SDO (100 fF load), read here on TCK rising edges. Typical trim codes.
-* Prints count (TCK ticks; nominal 8 * 11.034 us * 4 MHz = 353.1) and done_at_us.
+* ---------------------------------------------------------------------------------------------
+* selftest.sp  whole circuit with the self-test sequencer
+* ---------------------------------------------------------------------------------------------
+
 .param vdd=1.8
 .param vsup={vdd}
 .param dcx=0.29p
 .include chip.inc
 .include settle.inc
-vtck tck0 0 pulse(0 {vsup} 0 5n 5n 120n 250n)
+
+* ---- sequencer drive ----
+* The sensor is left at full scale, so a swap that fails shows as a count near 720.
+* TCK is a smooth 5 ns-edged square wave from a behavioural source, which sets no breakpoints: a
+* pulse source's 1600 corners a period held the step near 1 ns and tripled the run. The bridge sees
+* each edge at the first time step past mid-supply, so an edge reaches the sequencer up to one step
+* (20 ns at most) late. TCK's only load is the sequencer's input, inside Icarus.
+btck tck0 0 v = {vsup} * (0.5 + 0.5 * tanh(16 * sin(2 * pi * 4e6 * (time - 2.5n))))
 rtck tck0 tck 1k
-ctck tck 0 5f
 vrst rst0 0 pwl(0 0 1u 0 1.005u {vsup})
 rrst rst0 rst 1k
 crst rst 0 5f
 vst st0 0 pwl(0 0 10u 0 10.005u {vsup} 12u {vsup} 12.005u 0)
 rstart st0 st 1k
 cstart st 0 5f
+
+* ---- sequencer in Icarus through d_cosim (make cosim) ----
 * digital side: one threshold at mid-supply (a band would pass each edge through X, which the
 * Verilog counts as two edges)
 aadc [tck rst st ck out] [tck_d rst_d st_d ck_d pwm_d] adc1
@@ -31,6 +35,8 @@ adac [test_d sdo_d done_d] [testd sdo done] dac1
 .model dac1 dac_bridge(out_low=0 out_high={vsup} t_rise=1n t_fall=1n)
 csdo sdo 0 100f
 cdone done 0 100f
+
+* SDO: start bit, then 12 bits MSB first; count nominal 8 x 11.034 us x 4 MHz = 353.1 ticks
 .control
 save v(sdo) v(done) v(test) v(out) v(vdd)
 tran 20n 870u

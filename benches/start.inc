@@ -2,12 +2,9 @@
 * start.inc  whole-circuit start state near balance for a given width
 * ------------------------------------------------------------------------------------------------
 
-* The including file sets ic_tau, the width expected at balance, and tic, the temperature. A start
-* state is a guess, not a result, so each bench runs settle_periods whole periods and pwmeas then
-* checks that the width is steady. The decks run "tran 20n $&tstop" and read the last periods
-* from tlast. The circuit's values that the guess rests on are set here once.
-
 * ---- run length ----
+* The including file sets ic_tau (the width at balance) and tic. A start state is a guess, so each
+* bench runs settle_periods whole periods and pwmeas checks that the width is steady.
 .param settle_periods = 10
 .csparam tstop = {settle_periods * 50u}
 .csparam tlast = {(settle_periods - 2) * 50u}
@@ -21,7 +18,8 @@
 .param ic_vl  = -1.2m
 .param ic_cm  = 0.684
 
-* Servo hold nodes and the ramp's foot at a CK rise, from benches/own/servo.sp at 27 C, moved by
+* ---- servo hold nodes and the ramp's foot ----
+* Values at a CK rise, from benches/own/servo.sp at 27 C, moved by
 * their temperature coefficients. The process is read from the kit's corner shift of the lvt NMOS
 * threshold (+19 mV at ss, -19 mV at ff), as in ramp_ic.inc: the supply cannot name the corner once
 * a deck or a crossing moves it.
@@ -38,8 +36,8 @@
 * -29 and +41 mV the first width at dC = 0 is 4.77 us against 4.78 settled. The term fades out
 * below 5 us, because a narrow pulse needs vd above VH at the first CK fall: started 15 mV too
 * low, the narrowest case at slow lost its first pulse, flagged a range fault and took eight
-* periods to come back. Fit again when the current amplifier changes. vd must start below VL: above VH, Q starts high, H flags a
-* clipped pulse at the first CK rise, and EQ empties CI.
+* periods to come back. Fit again when the current amplifier changes. vd must start below VL,
+* because above VH Q starts high, H flags a clipped pulse at the first CK rise, and EQ empties CI.
 .param ic_first_0  = -29m
 .param ic_first_fs = 41m
 .param ic_vd = {min(ic_vl - 0.5 * (ic_di - ic_im - dcx * 0.6 / 25u) * max(25u - ic_tau, 0) / ic_ci

@@ -1,6 +1,8 @@
 * capwidth supply bench: pulse width at 1.62 and 1.98 V, at dC = 0 and 0.29 pF
-* Whole circuit as transistors (schematic), at the corner's process and temperature, typical codes.
-* The post prints supply_pct_fs, the larger |w(1.98 V) - w(1.62 V)| of the two points, in % FS.
+* ---------------------------------------------------------------------------------------------
+* supply.sp  pulse width at both supply ends
+* ---------------------------------------------------------------------------------------------
+
 .param vdd=1.8
 .param vsup={vdd}
 .param dcx=0

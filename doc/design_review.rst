@@ -11,7 +11,7 @@ transistor cut (F1 to F5 from that cut's waveforms, R12 to R19 from the review o
 Each case below was worked by hand and held for the plan it was found in. The table gives its
 severity, what the design does about it, and the row or own run that covers it. "Row" names a row
 of ``signoff run signoff/capwidth.toml`` (schematic unless the row says extracted); "own run" names
-a make target whose result is recorded in ``doc/own-runs.md``.
+a make target whose result is recorded in Own runs.
 
 Severity is high where the case breaks a binding row, medium where it spends a budget's margin,
 and low where it costs only test time or robustness.
@@ -210,7 +210,7 @@ The clip detector's false pulses came from the simulator, not the circuit: ngspi
 in which a latch landed in its other stable state, because its keeper could turn the node over
 within one 20 ns step. Every simulation now runs with chgtol = 1e-17, and the clip detector holds
 its two flags on 50 fF sampled nodes with no keeper, read only while the one-shot P is high
-(doc/failures.md, "Integration of revision 2" and "After the glue rebuild"). The flag for a
+(Design failures, "Integration of revision 2" and "After the glue rebuild"). The flag for a
 missing pulse looks back over the whole phase B. The same simulator effect in the self-test mux's flop explained the offset
 bench's one bad seed, and the offset bench now settles over ten periods. With these, the nl run at
 tt gives a pedestal of 4.78 us, a span of 17.33 us and -0.53 % FS of nonlinearity, and the
@@ -227,7 +227,7 @@ results table, and each open case is a row of signoff/pending.
 7. State after the own runs of 840d01e
 ======================================
 
-The own runs of 2026-12-23 and 24 (``doc/own-runs.md``, extracted ca_core, other blocks
+The own runs of 2026-12-23 and 24 (Own runs, extracted ca_core, other blocks
 schematic) give F2, F3, F5 and R16 their figures. F2 and R12 hold over the whole width range at
 tt and fast, where every case inside the range is one clean pulse a period, and the narrow row
 (GT = 8) holds at every corner. At slow the narrowest width alternates with period 2 at GT = 0

@@ -1,16 +1,12 @@
-// capwidth_seq: production self-test sequencer of capwidth.
-//
-// START (a rising edge) raises TEST at the next CK rise, waits 8 CK periods for the loop to
-// settle on the on-chip MIM pair, then counts the TCK falling edges with PWM high over exactly
-// 8 CK periods (a saturating 12-bit counter), drops TEST, and shifts a start bit and the 12 bits
-// MSB first on SDO, one bit a TCK, then raises DONE. A timeout of 32 CK periods in all, or 512
-// TCK with no CK edge, ends the test with the flag code 0xFFF, so DONE always rises.
-//
-// One clock domain: every flop runs on the TCK falling edge (4 MHz, 200 a CK period). PWM, CK
-// and START pass two-flop synchronisers, so PWM is sampled half a TCK away from its own edges
-// (which come on CK edges, themselves on TCK rising edges) and each pulse rounds to +-0.5 tick.
-// The window is cut by the synchronised CK, so PWM and CK see the same latency.
-// RST_N is asynchronous, active low. In IDLE and DONE no counter moves.
+// ---------------------------------------------------------------------------------------------
+// capwidth_seq.sv  production self-test sequencer
+// ---------------------------------------------------------------------------------------------
+
+// Every flop runs on the TCK falling edge. CK, PWM and START pass two-flop synchronisers, so PWM
+// is sampled half a TCK away from its own edges and each pulse rounds to +-0.5 tick.
+// TEST rises 2.5 TCK after the CK rise that starts SETTLE, and the self-test multiplexer takes it
+// at the next CK rise, so the on-chip pair drives the inputs for 7 whole periods before the
+// counting window opens.
 `timescale 1ns / 1ps
 module capwidth_seq (
     input  logic TCK,
@@ -42,14 +38,24 @@ module capwidth_seq (
   logic   [12:0] sreg;      // start bit + count, MSB first
   logic   [3:0]  nbit;
 
+  // RST_N asserts at once and is released on a TCK edge two flops later, so that no flop sees
+  // the release inside its recovery window
+  logic   [1:0]  rst_s;
+  wire           rst_n = rst_s[1];
+
+  always_ff @(negedge TCK or negedge RST_N) begin
+    if (!RST_N) rst_s <= 2'b00;
+    else        rst_s <= {rst_s[0], 1'b1};
+  end
+
   wire ck_rise    = ck_s[1] & ~ck_s[2];
   wire ck_edge    = ck_s[1] ^ ck_s[2];
   wire start_rise = start_s[1] & ~start_s[2];
   wire active     = (state == S_ARM) || (state == S_SETTLE) || (state == S_COUNT);
   wire timeout    = active && ((&quiet && !ck_edge) || (ck_rise && periods == 6'd31));
 
-  always_ff @(negedge TCK or negedge RST_N) begin
-    if (!RST_N) begin
+  always_ff @(negedge TCK or negedge rst_n) begin
+    if (!rst_n) begin
       ck_s    <= 3'b000;
       pwm_s   <= 2'b00;
       start_s <= 3'b000;
@@ -60,8 +66,8 @@ module capwidth_seq (
     end
   end
 
-  always_ff @(negedge TCK or negedge RST_N) begin
-    if (!RST_N) begin
+  always_ff @(negedge TCK or negedge rst_n) begin
+    if (!rst_n) begin
       state   <= S_IDLE;
       TEST    <= 1'b0;
       SDO     <= 1'b0;

@@ -1,21 +1,6 @@
 * ---------------------------------------------------------------------------------------------
 * ca.spice  fully differential current amplifier, gain 1/2
 * ---------------------------------------------------------------------------------------------
-* Ports and signs as in doc/blocks.md. Each sensor pin has its own regulated input (ca_in) and
-* never switches. MODn commutates the two common-gate drains onto the mirror diodes DP and DN
-* (CK = 1: X to DP, R to DN). IM joins DP or DN through a cascode. dI and Iped are sunk from
-* the sources of the PMOS output cascodes, past the mirrors, so they reach CI without the
-* mirrors' lag: osp feeds OUTN, so a current sunk there makes vd rise, as a current sunk from
-* side N did before.
-*
-* Matched groups (the layout places each in common-centroid order)
-*   MP   XMP1 XMP2 (mirror of DP, to OUTN)  XMP3 XMP4 (mirror of DN, to OUTP)
-*        four segments a..d each; the two units of a mirror swap diode and output at CK
-*   MS   XMS1 XMS2 output sinks on VCMFB, three segments a..c each; they swap outputs at CK
-*   IS   XINX.XIS1..8 and XINR.XIS1..8, input bias sinks (commutated by MODn)
-*   IR   XINX.XIR1..5 and XINR.XIR1..5, return sources (commutated by MODn)
-*   MC   XMCDP XMCDN and XMCOP XMCON PMOS cascodes, XNCOP XNCON NMOS cascodes (not swapped:
-*        their mismatch moves the sinks' drains, doc/ca-offset.md)
 
 .subckt ca VDD VSS CK CKB SIM SIMB EQ EQB INX INR IDI IM IPED IB_CA VCMFB OUTP OUTN
 
@@ -153,6 +138,7 @@ XMCON OUTP VPC osn VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.
 * dI and Iped on the output side
 * =============================================================================================
 
+* osp feeds OUTN, so a current sunk there makes vd rise
 XDIP IDI  CKB osp  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XDIN IDI  CK  osn  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPDP IPED CKB osp  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -192,7 +178,7 @@ XNCON OUTN VNC yn VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.5
 * Equalising switch
 * =============================================================================================
 
-* L 1 so that it leaks little
+* L = 1 for low leakage
 XEQN OUTP EQ  OUTN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XEQP OUTP EQB OUTN VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends ca

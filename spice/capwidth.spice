@@ -1,15 +1,6 @@
-* capwidth -- capacitance-to-pulse-width readout, the top level (a parent: decks .include it).
-*
-* One pulse on OUT per CK period (T = 50 us): tau = 5 us + 17.5 us * (CX - CR) / 0.29 pF, by charge
-* balance on CI (architecture, "Principle: charge balance on CI"). CK is the 20 kHz clock; TEST
-* swaps the sensor for the on-chip 0.1 pF pair (taken at a CK rise); OT[4:0] trims the pedestal
-* (code 16 nominal, 1.5 % FS a code), GT[3:0] the gain (code 8 nominal, span -1.5 % a code).
-* VS drives the sensor's common node; INX and INR are the sensor's CX and CR terminals.
-*
-* Blocks (one file each; doc/blocks.md gives their ports and signs): bias (reference), ramp
-* (servoed triangle and its buffer rbuf), stmux (self-test pair), ca_core (current amplifier,
-* CMFB, CI), comp (hysteresis comparator), glue (gates and clip detector), mdac, pdac (trims).
-* Wire loads: the estimated capacitance of the long nets between blocks (cw_*).
+* ---------------------------------------------------------------------------------------------
+* capwidth.spice  top level of the capacitance-to-pulse-width IP
+* ---------------------------------------------------------------------------------------------
 
 .include bias.spice
 .include rbuf.spice
@@ -33,7 +24,9 @@ xcore VDD VSS CK ckb sim simb eq eqb INX INR idi im iped ib_ca ib_cmfb outp outn
 xcomp VDD VSS outp outn ib_cmp q comp
 xmdac VDD VSS irm GT0 GT1 GT2 GT3 im imu mdac
 xpdac VDD VSS imu OT0 OT1 OT2 OT3 OT4 iped pdac
-* estimated wire loads: about 0.1 fF/um of metal 2/3 over a 150 um block pitch
+
+* estimated wire loads
+* about 0.1 fF/um of metal 2/3 over a 150 um block pitch
 cw_ck CK VSS 20f
 cw_ckb ckb VSS 15f
 cw_sim sim VSS 10f

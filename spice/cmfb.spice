@@ -1,12 +1,6 @@
 * ---------------------------------------------------------------------------------------------
 * cmfb.spice  common-mode feedback of ca, gate sensing
 * ---------------------------------------------------------------------------------------------
-* Two NMOS pairs, OUTP against VREF and OUTN against VREF, join their sensing drains at cmi,
-* which is folded into the VCMFB diode. The pair transfer is odd, so vd alone adds nothing to
-* the sensed common mode. A common-mode rise raises VCMFB.
-* The sink gate line of ca (about 2 pF) is the loop's second pole, so the outputs carry 1.8 pF
-* each to VSS to put the crossing near 20 to 35 kHz. Across the outputs these act as 0.9 pF,
-* most of the integrating capacitance.
 
 .subckt cmfb VDD VSS OUTP OUTN IB_CMFB VCMFB
 
@@ -30,6 +24,7 @@ XRD2 rd1  VREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 
 * Sensing pairs and fold
 * =============================================================================================
 
+* The pair transfer is odd, so vd alone adds nothing to the sensed common mode.
 * Vov about 0.2 V at 50 nA
 XA1 cmi  OUTP ta VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XA2 VDD  VREF ta VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
@@ -52,6 +47,8 @@ XV2c v2b   VCMFB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.5
 * Compensation
 * =============================================================================================
 
+* 1.8 pF on each output against ca's sink gate line (about 2 pF, the second pole) puts the
+* crossing near 20 to 35 kHz
 XCCP OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCCN OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 .ends cmfb

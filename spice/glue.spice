@@ -2,13 +2,6 @@
 * glue.spice  gates and clip detector between comp, ca and OUT
 * ------------------------------------------------------------------------------------------------
 
-* OUT = NOR(/Q, CK) takes CK and Q into one gate, so it has no hazard at the CK edges.
-* At each CK rise, HB takes /Q (low: the pulse was clipped at T/2), and S tells whether the phase B
-* just ended had a pulse. While HB or S is low, EQ shorts CI for the one-shot P after that CK rise.
-* P ends about 8.5 us into phase A at tt (6.9 to 10.9 us over the corners), so that the rest of phase A brings vd near the level a mid-range width needs at the CK fall. The first
-* pulse after a range fault then starts close to balance instead of about 6 us long. EQ must
-* release well before the CK fall, or Q stays low and S flags again.
-
 .subckt glue VDD VSS CK Q TEST OUT SIM SIMB CKB TESTB EQ EQB
 
 * ---- private gates ----
@@ -75,14 +68,16 @@ XCX X VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31  ; about 2 pF
 XIX X XD VDD VSS glue_inv wn=0.42 wp=0.84 l=1  ; slow input, L = 1 limits its crowbar current
 XIX2 XD XDN VDD VSS glue_inv  ; /XD
 * P starts after the sampling gate has shut, so EQ has no glitch from last period's flags.
+* P ends about 8.5 us into phase A at tt (6.9 to 10.9 us over the corners). EQ must release well
+* before the CK fall, or Q stays low and S flags again.
 XDP1 CKI CKP1 VDD VSS glue_inv l=2
 XDP2 CKP1 CKP VDD VSS glue_inv l=2
 XNP CKP XDN PB VDD VSS glue_nand2  ; PB = /(CK and /XD)
 
 * ---- clip detector ----
 * HB and S hold their flags on a 50 fF MIM with no keeper. With ngspice's 20 ns steps a latch here
-* could settle to its other state in one step (doc/failures.md), and a held node has only one
-* solution. Both are read only while P is high.
+* could settle to its other state in one step, and a held node has only one solution. Both are
+* read only while P is high.
 XIQH Q QH VDD VSS glue_inv  ; /Q for the sample, so its load stays off OUT's path
 XICL CKI CLB VDD VSS glue_inv  ; local clock pair for the sampling gate
 XICL2 CLB CL VDD VSS glue_inv

@@ -1,24 +1,6 @@
-* rbuf -- the ramp's buffer OTA (used by ramp as a unity-gain follower, OUT tied to INN there)
-*
-* Single-stage OTA: NMOS input pair into a cascoded PMOS mirror (wide-swing: the mirror's gates
-* sit on the cascode's drain). The load capacitance at OUT is the compensation: the sensor node
-* (CX up to 0.48 pF and CR 0.19 pF into the current amplifier's low-impedance inputs), 1 pF of
-* pin, the stmux switch and MIM pair, about 1.9 pF in all.
-*
-* Ports: VDD VSS INP INN OUT IB
-*   IB : about 100 nA sourced by bias into MNB's diode here; every current is a copy of it.
-*
-* Designed for: follower lag <= 50 ns on the 0.6 V / 25 us ramp, i.e. a loop unity-gain
-* frequency of about 3.2 MHz: gm1 = 2 pi 3.2 MHz 1.9 pF = 38 uS, so each input device runs
-* 1.5 uA in weak inversion (tail 3.0 uA, XMT 24 x XMNB). Input and output range about 0.6 V to VDD - 0.3 V at
-* VDD 1.62 V (the NMOS input's lower limit is its Vgs plus the tail's saturation; the top is VDD
-* less the mirror's and the cascode's saturation). Phase margin >= 60 deg: the mirror's pole
-* is far above 3 MHz. Supply current about 3.1 uA (IB not counted).
-*
-* Departure from the plan: a folded cascode was tried first; with its PMOS sources below the
-* tail current it has a dead state (both fold nodes collapsed, OUT floating), and sources above
-* the tail would double the current, so this mirror OTA gives up some gain (see the report)
-* for the same gm at half the current.
+* ---------------------------------------------------------------------------------------------
+* rbuf.spice  the ramp's buffer OTA
+* ---------------------------------------------------------------------------------------------
 
 .subckt rbuf VDD VSS INP INN OUT IB
 
@@ -28,6 +10,7 @@ XMNC  vcp IB  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.5
 XMPCB vcp vcp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long diode: VCP leaves the mirror devices about 0.15 V
 
 * ---- input pair and tail ----
+* gm1 = 38 uS for a 3.2 MHz crossing into about 1.9 pF, so a follower lag under 50 ns
 XMT  tail IB  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58 ; tail, 24 x IB: 2.4 uA at the low end of the swing, 2.9 uA at the top (DIBL)
 XM1  c1  INP tail VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58  ; input: W/L 60, weak inversion for gm/I near 1/(n Vt)
 XM2  c2  INN tail VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58  ; input, its twin

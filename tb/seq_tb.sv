@@ -1,10 +1,9 @@
-// seq_tb: self-checking Icarus bench of capwidth_seq (iverilog -g2012).
-// TCK 4 MHz; CK 20 kHz on TCK rising edges (100 TCK high, then 100 low); an ideal PWM pulse of a
-// given width starts 1 ns after each CK fall. Cases: a known width (11.034 us, the self-test's
-// nominal pulse), the widest pulse (22.5 us), PWM stuck low, PWM stuck high, CK stopped before
-// START, CK stopped inside the window. Each case decodes SDO (start bit, 12 bits MSB first, read
-// on TCK rising edges) and checks the count, DONE, and that TEST rose at a CK rise and fell.
-// Prints "N passed, N failed".
+// ---------------------------------------------------------------------------------------------
+// seq_tb.sv  sequencer against an ideal PWM, self-checking
+// ---------------------------------------------------------------------------------------------
+
+// CK edges fall on TCK rising edges, and each ideal pulse starts 1 ns after a CK fall. SDO is
+// read on TCK rising edges.
 `timescale 1ns / 1ps
 module seq_tb;
   logic TCK = 1'b0, RST_N = 1'b0, START = 1'b0, CK = 1'b0, PWM = 1'b0;

@@ -2,8 +2,7 @@
 # pwmeas_test.tcl  tests of the pulse-width measurement
 # ------------------------------------------------------------------------------------------------
 
-# The tool runs as the benches run it, on the cases in tests/cases/pwmeas. Exits 1 on a failure.
-
+# tool and cases, run as the benches run the tool
 set root [file dirname [file dirname [file normalize [info script]]]]
 set tool [file join $root tools pwmeas.tcl]
 set cases [file join $root tests cases pwmeas]

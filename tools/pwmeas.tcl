@@ -2,10 +2,6 @@
 # pwmeas.tcl  pulse widths of the whole-circuit benches
 # ------------------------------------------------------------------------------------------------
 
-# Input is ngspice wrdata output written with wr_singlescale and wr_vecnames. Any fault in it, and
-# any run whose width is not yet steady, prints "Error: ..." and exits 1 so that the bench fails
-# rather than report a number.
-
 namespace eval pwmeas {
     variable fs_us 17.5
     variable steady_ns 10.0
@@ -18,12 +14,13 @@ namespace eval pwmeas {
     pairs  NAME A1 B1 ?A2 B2 ...?    NAME = largest |w(A) - w(B)| in % FS}
 }
 
+# A fault in the input, or a width not yet steady, fails the bench rather than report a number.
 proc pwmeas::fail {message} {
     puts "Error: pwmeas: $message"
     exit 1
 }
 
-# The rows of a wrdata file as {names rows}; rows are lists of doubles.
+# The rows of a wrdata file (wr_singlescale, wr_vecnames) as {names rows}; rows are lists of doubles.
 proc pwmeas::read_table {file} {
     if {![file exists $file]} { fail "no file $file" }
     set stream [open $file r]

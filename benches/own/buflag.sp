@@ -1,4 +1,8 @@
 buflag -- ramp buffer: the follower's lag on the ramp (own bench, R2)
+* ---------------------------------------------------------------------------------------------
+* buflag.sp  follower lag of rbuf on the ramp
+* ---------------------------------------------------------------------------------------------
+
 * rbuf as a unity-gain follower (OUT tied to INN, as in ramp), IB from the bias cell. Input: an
 * ideal 0.6 V / 25 us triangle between VDD - 0.9 V and VDD - 0.3 V. Load: the sensor at full
 * scale (CX 0.48 pF, CR 0.19 pF), 1 pF on each sensor terminal, the current amplifier's inputs

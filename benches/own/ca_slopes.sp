@@ -1,4 +1,8 @@
 capwidth ca_slopes: vd slopes of ca_core in phases A, B and C against 1/2 (I into P - I into N) / C
+* ---------------------------------------------------------------------------------------------
+* ca_slopes.sp  vd slopes of ca_core in each phase
+* ---------------------------------------------------------------------------------------------
+
 * ca_core with bench sinks for IDI / IM / IPED (25 / 10 / 4 nA), the bias cell, CK, SIM
 * and EQ from bench sources through 1 kOhm with 5 ns edges, the sensor CX = 0.48 pF, CR = 0.19 pF
 * on a 0.6 V triangle VS (0.55 to 1.15 V, rising while CK = 1) with 1 pF on each sensor pin, and

@@ -1,4 +1,8 @@
 * glue: truth table, glitches at the CK edges, and the clip detector
+* ---------------------------------------------------------------------------------------------
+* glue.sp  glue truth table and clip detector
+* ---------------------------------------------------------------------------------------------
+
 * CK 20 kHz through 1 kOhm, 5 ns edges. Q is a comparator-like PWL through 1 kOhm:
 *  periods 0, 1: normal pulses (Q rises 15 us into phase A, falls 10 us into phase B)
 *  period 2: clipped (Q still high at the CK rise at 150 us)  -> EQ expected at 150 us

@@ -1,4 +1,8 @@
 capwidth leak: differential leakage current of the CA at its inputs and outputs (R4), fast corner
+* ---------------------------------------------------------------------------------------------
+* leak.sp  leakage of ca_core at the fast corner
+* ---------------------------------------------------------------------------------------------
+
 * ca_core with all bias on, the steered sink currents set to zero (their lines stay connected
 * through the switches), no sensor current (VS at rest), in the three static steering states
 * A (CK = 1, SIM = 1), B (CK = 0, SIM = 1) and C (CK = 0, SIM = 0), EQ off. A bench servo holds

@@ -1,4 +1,8 @@
 * pins -- pedestal and full-scale width against 0 to 5 pF on INX and INR
+* ---------------------------------------------------------------------------------------------
+* pins.sp  widths against 0 to 5 pF pins
+* ---------------------------------------------------------------------------------------------
+
 * Whole circuit as transistors, typical codes. pcase 0 to 9 picks dC 0 (0 to 4) or 0.29 pF (5 to 9)
 * and the pins (INX, INR) = (1, 1), (0, 0), (5, 5), (0, 5), (5, 0) pF, so that make pins runs the
 * cases side by side. Each runs from near the settled state and writes OUT; the post prints the

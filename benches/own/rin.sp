@@ -1,4 +1,8 @@
 capwidth rin: input resistance of INX and INR including MODn (R2/R3), at 10 Hz
+* ---------------------------------------------------------------------------------------------
+* rin.sp  input resistance of INX and INR
+* ---------------------------------------------------------------------------------------------
+
 * ca_core in a static phase (CK = 1: INX on P through MODn, INR on N; SIM = 0 so that IM sits on
 * N), bench sinks 25 / 10 / 4 nA, the sensor's largest currents as DC (11.5 nA into INX, 4.6 nA
 * into INR): P then carries the smallest common-gate current, 38.5 nA, the highest Rin.

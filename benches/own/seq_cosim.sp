@@ -1,4 +1,8 @@
 * seq_cosim: the self-test sequencer (rtl/capwidth_seq.sv) inside ngspice through d_cosim (Icarus)
+* ---------------------------------------------------------------------------------------------
+* seq_cosim.sp  self-test sequencer alone through d_cosim
+* ---------------------------------------------------------------------------------------------
+
 * Needs build/seq/capwidth_seq_cosim.vvp, built from the project root by
 *   iverilog -g2012 -o build/seq/capwidth_seq_cosim.vvp rtl/capwidth_seq.sv benches/seq_cosim_top.sv
 * TCK 4 MHz and CK 20 kHz (CK edges on TCK rising edges) through 1 kOhm with 5 ns edges; an ideal

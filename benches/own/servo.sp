@@ -1,4 +1,8 @@
 servo -- ramp: power-up and settling of the swing servo (own bench, R5)
+* ---------------------------------------------------------------------------------------------
+* servo.sp  power-up and settling of the ramp servo
+* ---------------------------------------------------------------------------------------------
+
 * VDD rises from 0 to {vdd} in 10 us; the bias cell supplies IB_RAMP and IB_BUF. The ramp has its
 * own supply source (same ramp) so that idd_ua is the ramp and its buffer alone. CK 20 kHz, 50 %,
 * through 1 kOhm with 5 ns edges, first rise at 20 us. Loads: IRM into an NMOS diode like the

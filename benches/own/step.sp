@@ -1,4 +1,8 @@
 * step -- 100 periods of the whole circuit tracking a pressure step
+* ---------------------------------------------------------------------------------------------
+* step.sp  whole circuit tracking a pressure step
+* ---------------------------------------------------------------------------------------------
+
 * Whole circuit as transistors, typical codes. The sensor follows a clamped-plate model,
 * CX(p) = CR artanh(sqrt(u)) / sqrt(u) with u = p / 1.6444 atm (Integrated pressure sensors,
 * section 1.3). The pressure is 0.4 atm, steps to 1.2 atm at period 30 and back at period 65, each

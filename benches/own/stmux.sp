@@ -1,4 +1,8 @@
 stmux -- both modes of the self-test multiplexer (own bench)
+* ---------------------------------------------------------------------------------------------
+* stmux.sp  both modes of the self-test multiplexer
+* ---------------------------------------------------------------------------------------------
+
 * VS_INT is an ideal 0.6 V triangle (rise in CK = 1, fall in CK = 0), VTOP an ideal DC level at
 * its top. CK 20 kHz through 1 kOhm with 5 ns edges, rises at 20, 70, 120, 170 us. TEST rises at
 * 110 us (mid-period) and must act only at the CK rise at 120 us. Load on VS: the sensor at full

@@ -1,4 +1,8 @@
 * supply_parts -- the ramp's and DACs' share of the pedestal and span against the supply
+* ---------------------------------------------------------------------------------------------
+* supply_parts.sp  ramp and DAC share of the supply figure
+* ---------------------------------------------------------------------------------------------
+
 * bias, ramp, stmux, mdac and pdac as transistors at typical codes; the current amplifier is
 * replaced by bench sources that hold IDI, IM and IPED at a summing node's level (0.5 V). The
 * charges of the last whole period give, through the charge balance

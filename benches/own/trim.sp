@@ -1,4 +1,8 @@
 * trim: mdac and pdac steps into held summing nodes (review R7)
+* ---------------------------------------------------------------------------------------------
+* trim.sp  mdac and pdac steps
+* ---------------------------------------------------------------------------------------------
+
 * IRM from a bench source of 99 nA; IM and IPED into nodes held at 0.5 V; static trim codes, set by
 * one swept code source (gc, oc) decoded into bits by the bench's B sources.
 * Prints IM at GT = 0 1 7 8 9 14 15 (OT = 16), Iped at OT = 0 1 15 16 17 30 31 (GT = 8), the

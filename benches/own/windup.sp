@@ -1,4 +1,8 @@
 * windup -- recovery of the whole loop after the input leaves its range (own run for R9)
+* ---------------------------------------------------------------------------------------------
+* windup.sp  loop recovery after a range fault
+* ---------------------------------------------------------------------------------------------
+
 * Whole circuit as transistors (schematic), typical codes, dC = 0.145 pF. The parameter wcase picks
 * the disturbance, from 50 us on, after which the input returns:
 *   1  below range as an open CX pin acts on the charge: 0.335 pF more on CR (dC = -0.19 pF) for

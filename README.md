@@ -1,26 +1,13 @@
 # capwidth
 
-A capacitance-to-pulse-width readout IP for an industrial MEMS pressure sensor, on SKY130 at
-1.8 V (1.62 to 1.98 V, -40 to 85 C). The sensor is a differential capacitor CX beside a dummy
-CR = 0.19 pF on a common drive node. Once per period of a 20 kHz clock the IP gives one pulse
+capwidth is a capacitance-to-pulse-width readout IP for an industrial MEMS pressure sensor, on
+SKY130 at 1.8 V (1.62 to 1.98 V, -40 to 85 C). The sensor is a differential capacitor CX beside a
+dummy CR = 0.19 pF on a common drive node. Once per period of a 20 kHz clock the IP gives one
+pulse on OUT,
 
     tau = 5 us + 17.5 us * (CX - CR) / 0.29 pF
 
-by charge balance on an integrating capacitor CI. A servoed triangle drives the sensor, each sensor
-pin has its own regulated common-gate input, and a commutator at the inputs' drains demodulates the
-sensor current into a fully differential current amplifier of gain 1/2. A feedback current IM,
-steered by the clock and by the output itself, balances it. The mirror and output-sink units swap
-at every clock edge, so their mismatch averages out. The pulse width rests on a capacitance ratio
-(sensor to an on-chip MIM), current ratios and the clock period. A 5-bit pin trim moves the
-pedestal (1.5 % FS a code), a 4-bit pin trim the gain, and a self-test sequencer (SystemVerilog)
-swaps the sensor for an on-chip 0.1 pF pair and counts the pulse width in test-clock ticks. The
-limit on power is 60 uW.
-
-Every block is hand-written SPICE on the kit's devices, one block a file in `spice/`. The
-integrating core ca_core is drawn by a Magic Tcl script (`layout/ca_core.tcl`) from its netlist and
-simulated as extracted in every whole-circuit row. The documents are in `doc/`: the block
-interfaces, the design failures met, the design review with its coverage, the own runs, the layout
-and the datasheet.
+by charge balance on an integrating capacitor CI. Its blocks are shown below.
 
 ```
              CK --+---------------------------------+--------------------------+
@@ -36,7 +23,9 @@ and the datasheet.
   capwidth_seq (SystemVerilog, TCK 4 MHz): START -> TEST, counts OUT in TCK ticks over 8 periods -> SDO
 ```
 
-## Results
+## 1. Results
+
+The table below is written by the results script from the last `make test`.
 
 <!-- results: begin -->
 Made by tools/results.tcl from `make test` of d5f7719 (2026-12-24 03:44 UTC), the command that CI runs: `signoff run` on
@@ -77,13 +66,32 @@ schematic and say so. A row marked pending is listed in signoff/pending with its
 | capwidth | narrow_clean | 1 (at least 1) at tt; 3 values from 1 to 1 | pass |
 <!-- results: end -->
 
-In that run, as in the one of 840d01e, every row on transistors was met at tt, slow and fast, except cmfb_stability, whose five
-recorded attempts are in doc/failures.md. The rows still open are those of the model, the logic
-bench, the reset test and the OpenROAD flow, which are not built yet. The own runs of the width range,
-the pin loads and the pressure step are recorded in doc/own-runs.md, and their misses in
-signoff/pending.
+In that run, as in the one of 840d01e, every row on transistors was met at tt, slow and fast,
+except cmfb_stability, whose five recorded attempts are in Design failures. The rows still open
+are those of the model, the logic bench, the reset test and the OpenROAD flow, which are not built
+yet. The own runs of the width range, the pin loads and the pressure step are recorded in Own
+runs, and their misses in signoff/pending.
 
-## Commands
+## 2. Design
+
+A servoed triangle drives the sensor, and each sensor pin has its own regulated common-gate input.
+A commutator at the inputs' drains demodulates the sensor current into a fully differential
+current amplifier of gain 1/2. A feedback current IM, steered by the clock and by the output
+itself, balances it. The mirror and output-sink units swap at every clock edge, so their mismatch
+averages out. The pulse width rests on a capacitance ratio (sensor to an on-chip MIM), current
+ratios and the clock period. A 5-bit pin trim moves the pedestal (1.5 % FS a code) and a 4-bit pin
+trim the gain. A self-test sequencer (SystemVerilog) swaps the sensor for an on-chip 0.1 pF pair
+and counts the pulse width in test-clock ticks. The limit on power is 60 uW.
+
+Every block is hand-written SPICE on the kit's devices, one block a file in `spice/`. The
+integrating core ca_core is drawn by a Magic Tcl script (`layout/ca_core.tcl`) from its netlist
+and is simulated as extracted in every whole-circuit row. The documents in `doc/` are the block
+interfaces, the design failures, the design review with its coverage, the own runs, the layout
+and the datasheet.
+
+## 3. Commands
+
+The main make targets are listed below.
 
     make test     # what CI runs: the measurement and logic tests, the layout of ca_core,
                   # signoff run on every configuration in signoff/ (side by side, each into
@@ -91,18 +99,19 @@ signoff/pending.
     make layout   # ca_core drawn from its netlist into build/layout/ca_core.gds
     make demo     # the whole circuit at typical over the sensor's pressure range
 
-Own runs beside the rows are make targets whose results are recorded in `doc/own-runs.md`:
-`make range` (width range over both trims), `make pins` (0 to 5 pF on each sensor pin),
-`make step` (100 periods tracking a pressure step), `make windup`, `make trim`,
-`make servo`, `make crossings` (each block's shortest bench at the crossing corners) and others
-listed in the Makefile. `tclsh tools/results.tcl` rewrites the table above from the last
-`make test`.
+Own runs beside the rows are make targets whose results are recorded in Own runs: `make range`
+(width range over both trims), `make pins` (0 to 5 pF on each sensor pin), `make step`
+(100 periods tracking a pressure step), `make windup`, `make trim`, `make servo`, `make crossings`
+(each block's shortest bench at the crossing corners) and others listed in the Makefile.
+`tclsh tools/results.tcl` rewrites the results table from the last `make test`.
 
-## Required tools
+## 4. Required tools
 
-- `signoff`, the project's sign-off command (`signoff help`), installed on the machine. Its last
-  line is the verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that all that
-  failed is on the list of open items, signoff/pending.
+The following must be installed on the machine:
+
+- `signoff`, the project's sign-off command (`signoff help`). Its last line is the verdict, and
+  only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that all that failed is on the list of
+  open items, signoff/pending.
 - ngspice 45 with d_cosim, Magic, netgen and KLayout (run by signoff for DRC, LVS and
   extraction), Icarus Verilog 13, Tcl 8.6 with tcllib, and the SKY130 kit under `$PDK_ROOT`
   (sky130A).

@@ -859,4 +859,25 @@ ca_core, other blocks schematic), recorded in doc/own-runs.md.
   clock into the sequencer, in place of the analog source. The runs took 13 to 14.5 minutes a
   corner on an idle machine, but at tt and slow ngspice stopped with "time reversal in Icarus
   Shim VPI", because a rejected time step went back behind a TCK event that Icarus had already
-  taken, so the change was withdrawn. Open.
+  taken, so the change was withdrawn. Fix: TCK comes from a behavioural source, a 5 ns-edged
+  square wave (tanh of a sine) that sets no breakpoints, through 1 kOhm with no capacitor, into
+  the same adc_bridge. A three-period cut of the bench took 41,200 time points with the pulse
+  source, 24,300 with the pulse source and no 5 fF load, 14,000 with the behavioural source and
+  13,800 with TCK held low. The whole bench at tt (build/own/selftest_b_tt) gave 344 ticks as
+  before, in 22.4 minutes on a lightly loaded machine. An edge reaches the sequencer up to one
+  time step (20 ns at most) late, well inside a tick. The temperature bench runs -40, 27 and
+  85 C only (the five-point runs put the largest change at an end at each corner).
+
+## Logic bench and sequencer (2026-12-24)
+
+- **A tolerance that the specification does not give.** The first cut of the logic bench held the
+  typical self-test count to 353.1 +- 6.8 ticks (half a tick and 0.5 % FS a period). The model
+  gave 344, as the transistors do at tt (CI run of d5f7719), because the pedestal there is 0.29 us
+  short, inside the 2 % FS that the pedestal_typical row allows. Fix: the nominal case holds the
+  count to the bench's own tally of PWM samples exactly, and to 353.1 +- 19.1 ticks (pedestal within
+  2 % FS and span within 2 %, as the typical rows allow, plus half a tick, in each of 8 periods);
+  the 4 % window case is unchanged.
+- **Reset released with no synchroniser.** RST_N cleared every flop directly, so its release could
+  fall inside a flop's recovery window and leave the state machine split. Fix: RST_N still asserts
+  at once but is released through two flops on TCK (seq_tb, the reset test and the logic bench
+  pass with it).

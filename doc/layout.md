@@ -12,7 +12,7 @@ groups at the top of the script follows the netlist by hand.
 The picture is drawn from build/layout/ca_core.gds by `tclsh layout/ca_core_png.tcl`. Sections 1
 to 6 record the first cut. The current drawing differs from it as follows (merge of 2026-12-23,
 figures from `signoff run signoff/ca_core.toml -j 1` and nl runs on the extracted core, see
-doc/failures.md, "Commutated drains in the drawn core").
+Design failures, "Commutated drains in the drawn core").
 
 - It has 20 rows and measures 618.1 x 642.4 um, for revision 2 of the current amplifier.
 - The nodes that a CK switch moves are kept short. MODn's four switches stand beside the

@@ -1,11 +1,11 @@
 # Own runs beside the rows: first results
 
-The project's own benches (make targets; signoff/capwidth.toml lists them as benches that no row
-uses). Every figure is from the schematic, simulated by `signoff sim signoff/capwidth.toml BENCH
+The project's own benches are make targets, which signoff/capwidth.toml lists as benches that no
+row uses. Every figure is from the schematic, simulated by `signoff sim signoff/capwidth.toml BENCH
 --corner ...` on 2026-12-22 with the netlists committed with this page, unless a line says
 otherwise. Corners: tt 1.8 V 27 C; slow ss 1.62 V -40 C res/cap high; fast ff 1.98 V 85 C res/cap low.
 
-## R2, R3: input resistance and buffer lag (`make rin`, `make buflag`)
+## 1. R2, R3: input resistance and buffer lag (`make rin`, `make buflag`)
 
 | figure | tt | slow | fast | aim |
 |---|---|---|---|---|
@@ -14,14 +14,14 @@ otherwise. Corners: tt 1.8 V 27 C; slow ss 1.62 V -40 C res/cap high; fast ff 1.
 | buffer lag on a 0.6 V / 25 us ramp (ns) | 46.5 | 49.6 | 43.1 | <= 50 |
 | buffer error at the top / bottom of the swing (mV) | -1.5 / +1.8 | -2.2 / +1.7 | -0.7 / +2.7 | |
 
-## R4: leakage at the fast corner (`make leak`)
+## 2. R4: leakage at the fast corner (`make leak`)
 
 Differential leakage on the current amplifier's inputs and outputs, ca + cmfb with bench sinks:
 7.8 pA in the worst steering state (1.7, 3.9 and 2.4 pA in states A, B, C; 3.9 pA on CI). The
 budget is 7 pA: **over by 0.8 pA** (about 0.04 % FS a period). The sinks of ramp, mdac and pdac are
 not in this bench; pdac's own off-leakage at ff 85 C is 9.4 pA (`make trim`), 4 % of its LSB.
 
-## R5: servo settling (`make servo`)
+## 3. R5: servo settling (`make servo`)
 
 From power-up (VDD rising in 10 us, bias as transistors), 15 periods, at each corner and (run with
 `--at temp=-40,-10,27,55,85`) at five temperatures. Swing in the last period, periods to settle
@@ -40,9 +40,9 @@ Misses of the plan: 11 periods at slow -40 C (aim 10), a dither of 3.2 to 3.8 % 
 (aim 1 %: Iramp alternates period to period there; the benches average two pulses), and IRM off by
 3 % at fast. Ramp + buffer current: 4.1 uA at tt (aim 4 uA).
 
-## R7: trim steps (`make trim`)
+## 4. R7: trim steps (`make trim`)
 
-Run before pdac's fixed units went from 3 to 1 (doc/failures.md); mdac's figures hold, pdac's
+Run before pdac's fixed units went from 3 to 1 (Design failures); mdac's figures hold, pdac's
 steps hold, its absolute Iped at a code is now two units less.
 
 | figure | tt | slow | fast |
@@ -56,7 +56,7 @@ steps hold, its absolute Iped at a code is now two units less.
 The step 1 - IM(n)/IM(n+1) grows from 1.33 to 1.63 % over the range, as the plan's span law
 S8 (1 - 0.015 (GT - 8)) gives; each step is 1/67 of the nominal span.
 
-## R9: the clip detector (`make glue`, `make windup`)
+## 5. R9: the clip detector (`make glue`, `make windup`)
 
 Glue alone, run on 2026-12-23 with the squared flop clocks and the long equalising pulse. The
 bench clips a pulse at 150 us, drops one at 225 us, and then gives the narrowest pulse (Q rises
@@ -101,11 +101,11 @@ A stopped CK set no flag with the flops, because neither was clocked while CK wa
 followed the restart and vd climbed back from the rail at the loop's own pace. The rows marked
 sampled flags were run on 2026-12-23 after the clip detector moved to sampled nodes, with the
 current amplifier, drawn core and blocks of that date (settled width 13.35 us), with a version of
-the self-test mux's flop on sampled nodes that was withdrawn afterwards (doc/failures.md). After the CK stop
+the self-test mux's flop on sampled nodes that was withdrawn afterwards (Design failures). After the CK stop
 the first phase B has no pulse, EQ fires at the next CK rise, and the widths then overshoot while
 the ramp's servo recovers, so the loop is still 2.0 us off after three periods.
 
-## Comparator (`make comp`)
+## 6. Comparator (`make comp`)
 
 The preamplifier-and-latch comparator, run on 2026-12-23. Trip points come from a
 0.3 mV/us triangle, the delay from a 9 mV/us step (phase A's slope) to Q at mid-supply, and the
@@ -124,7 +124,7 @@ Ranges span input common modes of 0.6, 0.85 and 1.1 V.
 The latch's own noise, divided by the preamplifier's gain, is not in the noise figure. The first
 cut gave 7.6 to 11.9 mV and 388 to 403 ns at 3 mV/us.
 
-## Width range (`make range`, `narrow`, `make vlag`)
+## 7. Width range (`make range`, `narrow`, `make vlag`)
 
 Closed loop, whole circuit, with the first-cut current amplifier and the comparator and glue of
 2026-12-23, run on 2026-12-23. Each case ran six periods from the start state of its codes; the
@@ -155,7 +155,7 @@ tau_min = 0.5 us, td = 0.15 us and h = 2.5 mV, the clean-pulse inequality asks
 sB (tau_min - 2 td) = 2.2 mV to cover h + sA td + v_lag = 38 mV, so no clean narrow pulse can be
 expected until v_lag is near 1 mV. It was not run at slow and fast.
 
-## Settled figures (nl bench, ten periods)
+## 8. Settled figures (nl bench, ten periods)
 
 The nl bench with the start state of benches/start.inc and settle_periods = 10, on the
 first-cut current amplifier with the comparator and glue of 2026-12-23, run on 2026-12-23. The
@@ -188,19 +188,19 @@ settle, because the width jumps by 2 to 7 us within one period after it had sett
 largest time step of the run (tran 20n), on top of the servo's dither, so the pair means of
 three points differ by 20 to 40 ns and the rule fails there. Neither corner gives row figures.
 
-## Self-test mux and sequencer (`make stmux`, `make seqcosim`)
+## 9. Self-test mux and sequencer (`make stmux`, `make seqcosim`)
 
 stmux at tt: the drive changes at the CK rise after TEST rises (120 us for TEST at 110 us); lag of
 the follower switch 1.5 ns (VS) and 0.45 ns (VT); held nodes within 13 uV. The sequencer through
 d_cosim with an ideal 11.034 us PWM: count 352, TEST high for 800 us, DONE at 854 us.
 
-## Current amplifier slopes (`make slopes`)
+## 10. Current amplifier slopes (`make slopes`)
 
 ca_core with bench sinks (25/10/4 nA) and a 0.6 V triangle on the sensor, tt: vd's slope in phases
 A, B, C is 7.75, -8.21 and -2.34 mV/us against 7.45, -8.05 and -2.31 expected (+4.0, +2.0,
 +1.4 %); the whole period's charge is within -0.9 %. Effective CI 1.74 pF.
 
-## Demo (`make demo`)
+## 11. Demo (`make demo`)
 
 The whole circuit at tt over the sensor's pressure range (clamped-plate model, CR = 0.19 pF):
 
@@ -212,7 +212,7 @@ The whole circuit at tt over the sensor's pressure range (clamped-plate model, C
 | 1.2 | 0.283 | 10.59 |
 | 1.6 | 0.480 | 22.51 |
 
-## Corners closed: crossings (`make crossings`)
+## 12. Corners closed: crossings (`make crossings`)
 
 Each block's shortest bench at the crossing corners of benches/crossings.toml: slow at 1.98 V
 (slow_hv), fast at 1.62 V (fast_lv), and the passives against the transistors (tt_rc_high,
@@ -247,12 +247,12 @@ crossings on 2026-12-24 with `signoff sim benches/crossings.toml glue`: EQ rises
 only, as planted, with at most 20 ns of extra EQ, and the narrowest and widest pulses pass. The
 whole circuit was not run at the crossings.
 
-## Supply: the ramp's and DACs' share (`supply_parts`)
+## 13. Supply: the ramp's and DACs' share (`supply_parts`)
 
 The own bench benches/own/supply_parts.sp holds the summing nodes at 0.5 V with bench sources and
 reads, from the charges of the last of 16 periods, the parts of the pedestal and span that ramp,
 stmux, mdac and pdac set. Run on 2026-12-23 at each corner with `--at vdd=1.62,1.98` (schematic),
-after the hold switch's dummy (doc/failures.md, "Integration of revision 2"):
+after the hold switch's dummy (Design failures, "Integration of revision 2"):
 
 | corner | dI asymmetry, 1.62 / 1.98 V (ns) | Iped part (ns) | span part (us) |
 |---|---|---|---|
@@ -264,7 +264,7 @@ At slow these blocks move the pedestal by -7 ns and the span by +18 ns between t
 (0.04 and 0.1 % FS), so the rest of the supply row's figure comes from the current amplifier,
 the comparator and the glue. Before the dummy, the asymmetry moved by 43 ns at slow.
 
-## Revision 2: pins and range, partial (`make pins`, `make range`)
+## 14. Revision 2: pins and range, partial (`make pins`, `make range`)
 
 Run on 2026-12-23 at tt only, on ca revision 2 with the extracted core and Gear integration, at
 the lowest priority beside CI's run; each was cut off by its 60-minute limit, so only the cases
@@ -284,11 +284,11 @@ below were written. Widths are every whole pulse of the ten-period run, in us.
 | range | OT 31, GT 0, dC 0 | 11.574 ... 8.820, 8.819, 8.813 | not settled (16.5 ns) |
 
 The pin cases that settle agree within 0.12 us, but most runs are spoilt by false equalising
-pulses (doc/failures.md, "Integration of revision 2", and signoff/pending, glue-flop), so neither
+pulses (Design failures, "Integration of revision 2", and signoff/pending, glue-flop), so neither
 run gives the pin or range figures yet. The OT = 31 cases with GT 0 and 15 at full scale and the
 OT = 31, GT = 15 case at dC = 0 were not reached.
 
-## Pressure step (`make step`)
+## 15. Pressure step (`make step`)
 
 The whole circuit at tt (extracted ca_core, other blocks schematic, Gear integration), 100 periods
 through the clamped-plate sensor model: 0.4 atm, a step to 1.2 atm at period 30 and back at period
@@ -309,10 +309,10 @@ the run a width jumps by 1 to 4 us in one period (9.961 us at 0.4 atm, 11.32 us 
 decays back over about five periods: the false equalising pulses of the clip detector
 (signoff/pending, glue-flop). No jump occurred in periods 66 to 100.
 
-## Offset bench at the supply crossings
+## 16. Offset bench at the supply crossings
 
 The offset bench with ten periods and the start state read from the kit's process shift
-(doc/failures.md, "Offset bench, one seed"), nominal sample, run on 2026-12-23. It replaces the
+(Design failures, "Offset bench, one seed"), nominal sample, run on 2026-12-23. It replaces the
 offset row of the crossings table above for slow_hv and fast_lv. The other four crossings there
 were run with the three-period bench and were not repeated. The figures are given in the table
 below.
@@ -332,7 +332,7 @@ ramp's rise does not reach the clamp before the CK fall at either supply (top 1.
 and 1.131 V at 1.98 V, against VTOP 1.17 and 1.20 V). The comparator, glue and the closed loop
 were not run at the crossings.
 
-## Pins and range at tt after the glue rebuild (`make pins`, `make range`)
+## 17. Pins and range at tt after the glue rebuild (`make pins`, `make range`)
 
 Both benches now run one case a run, side by side (`--at pcase=0..9`, `--at rcase=0..7`). Run
 on 2026-12-23 at tt, on commits abc1d1b (glue with held latch nodes) to 69ee774, extracted
@@ -368,15 +368,15 @@ second run, after the held latch nodes; 1, 3, 4 and 6 from the first, whose EQ t
 | 31 | 0 | 0 | 8.797 | clean |
 | 31 | 0 | 0.29 | 24.63, 25.00, 18.09 in turn | over range: clipped at T/2, EQ fires, as it must |
 | 31 | 15 | 0 | 8.750 | clean |
-| 31 | 15 | 0.29 | 24.492 | clean (the first run had a false EQ, doc/failures.md) |
+| 31 | 15 | 0.29 | 24.492 | clean (the first run had a false EQ, Design failures) |
 
 The range was not run at slow and fast after the glue rebuild, and `make step` was not run again
 after it (the run above still shows the old flops' false pulses), for lack of time in this pass.
 
-## Drawn core with short commutated drains (nl at fast and tt)
+## 18. Drawn core with short commutated drains (nl at fast and tt)
 
 The layout of ca_core was redrawn so that every drain that a CK switch commutates stays short
-(doc/failures.md, "Commutated drains in the drawn core"). Attempt 1 (commit 9429cd8) moved MODn
+(Design failures, "Commutated drains in the drawn core"). Attempt 1 (commit 9429cd8) moved MODn
 beside the common-gate devices, and attempt 2 (commit 3b0cb0c) moved the mirror and sink swap
 switches beside their units. The wiring capacitance of the commutated nets and of the nets that
 took over the long wires is given in the table below, from `signoff extract
@@ -408,7 +408,7 @@ given in the table below.
 
 | run | 0 | FS/4 | FS/2 | 3FS/4 | FS | pedestal (us) | span (us) | nl (% FS) |
 |---|---|---|---|---|---|---|---|---|
-| fast, before (doc/failures.md, "Fast corner") | - | - | - | - | - | 4.943 | 19.756 | 1.48 |
+| fast, before (Design failures, "Fast corner") | - | - | - | - | - | 4.943 | 19.756 | 1.48 |
 | fast, attempt 1 | 4.936 | 9.795 | 14.657 | 19.550 | 24.591 | 4.936 | 19.656 | 0.73 |
 | fast, attempt 2 | 4.883 | 9.764 | 14.638 | 19.529 | 24.525 | 4.883 | 19.642 | 0.49 |
 | fast, schematic (`--schematic`) | 4.874 | 9.767 | 14.659 | 19.549 | 24.508 | 4.874 | 19.633 | 0.29 |
@@ -420,10 +420,10 @@ drains' wiring, by 53 ns at fast from attempt 1 to attempt 2 and by 58 ns at tt 
 4.684 us recorded under "Fast corner", so the tt pedestal of 4.626 us is 24 ns under the 4.65 us
 floor of pedestal_typical. slow was not run, and the other benches were not rerun on this layout.
 
-## Centred pedestal and two fixed pdac units (nl, narrow, temp, servo, trim)
+## 19. Centred pedestal and two fixed pdac units (nl, narrow, temp, servo, trim)
 
 Run on 2026-12-23 on branch fastm, after the ramp's steered currents and the three pdac attempts
-of doc/failures.md ("Fast corner"). The whole-circuit benches use the extracted ca_core and the
+of Design failures ("Fast corner"). The whole-circuit benches use the extracted ca_core and the
 other blocks' schematics, ten periods unless a line says otherwise. Servo and trim are block
 benches on schematics. The whole-circuit runs are listed in the table below.
 
@@ -483,7 +483,7 @@ attempt 3 pdac gives the figures below.
 | pdac LSB / leakage of the off sets at OT = 0 (pA) | 209 / 1.9 | 216 / 1.9 | 206 / 10.5 |
 | Iped change over 0.35 to 0.7 V at the port (%) | 0.13 | 0.11 | 0.18 |
 
-## Range, pins and step on 71f0c40 (`make range`, `make pins`, `make step`)
+## 20. Range, pins and step on 71f0c40 (`make range`, `make pins`, `make step`)
 
 Run on 2026-12-23 and 24 on the circuit of 71f0c40 (clip detector on sampled flags, pdac with
 two fixed units, core with short commutated drains), extracted ca_core, other blocks schematic,
