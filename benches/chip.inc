@@ -4,9 +4,6 @@
 
 .include ../spice/capwidth.spice
 
-* KLU takes about 13 % less CPU than Sparse on this netlist, side by side on one machine, with
-* widths inside the runs' own 3 ns scatter. The noise deck keeps Sparse, since KLU breaks .noise.
-.options klu
 .param per=50u
 .param cpinx=1p
 .param cpinr=1p

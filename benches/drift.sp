@@ -5,7 +5,7 @@ capwidth drift: offset of ca_core at -40, 27 and 85 C in one mismatch sample
 
 .param vdd=1.8
 .param per=50u iim=9.9n iped={0.4*iim} idi=25n
-.options num_threads=1 klu
+.options num_threads=1
 .include ../spice/ca_core.spice
 
 vdd vdd 0 {vdd}

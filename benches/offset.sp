@@ -4,7 +4,7 @@
 * ---------------------------------------------------------------------------------------------
 
 .param vdd=1.8
-.options num_threads=1 klu
+.options num_threads=1
 .include ../spice/ramp.spice
 .include ../spice/ca_core.spice
 .include ramp_ic.inc

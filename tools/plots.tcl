@@ -2,12 +2,15 @@
 # plots.tcl  datasheet curves from recorded runs
 # ------------------------------------------------------------------------------------------------
 
-#   tclsh tools/plots.tcl -spec DIR -commit HASH -trim DIR -trimcommit HASH
+#   tclsh tools/plots.tcl -spec DIR -commit HASH -trim DIR -trimcommit HASH \
+#       [-sweep DIR -sweepcommit HASH]
 #
 # -spec is a signoff spec folder (nl, temp and supply, one folder a corner) and -trim the trim
 # bench's folder of a `signoff sim` run. A corner folder holds the wrdata files, or the pulse
 # lists that `pwmeas.tcl widths` made of them (NAME.widths), and cells.spice or a one-line file
-# named source that says how ca_core was simulated. Writes build/plots/*.dat and *.gp and doc/*.png.
+# named source that says how ca_core was simulated. -sweep is the folder that `make sweep` writes
+# (model_CORNER.txt), and the model's plots are drawn only when it is given. Writes
+# build/plots/*.dat and *.gp and doc/*.png.
 
 source [file join [file dirname [info script]] pwmeas.tcl]
 
@@ -150,22 +153,27 @@ proc style {corner} {
 
 # ---- arguments ----
 
-set options {-spec "" -commit "" -trim "" -trimcommit ""}
-if {[llength $argv] % 2} { fail "usage: plots.tcl -spec DIR -commit HASH -trim DIR -trimcommit HASH" }
+set options {-spec "" -commit "" -trim "" -trimcommit "" -sweep "" -sweepcommit ""}
+set usage "plots.tcl -spec DIR -commit HASH -trim DIR -trimcommit HASH \[-sweep DIR -sweepcommit HASH\]"
+if {[llength $argv] % 2} { fail "usage: $usage" }
 foreach {key value} $argv {
     if {![dict exists $options $key]} { fail "unknown option $key" }
     dict set options $key $value
 }
 dict for {key value} $options {
-    if {$value eq ""} { fail "$key is missing" }
+    if {$value eq "" && $key ni {-sweep -sweepcommit}} { fail "$key is missing" }
 }
 set spec [dict get $options -spec]
 set commit [dict get $options -commit]
 set trim [dict get $options -trim]
 set trimcommit [dict get $options -trimcommit]
+set sweep [dict get $options -sweep]
+set sweepcommit [dict get $options -sweepcommit]
+if {($sweep eq "") != ($sweepcommit eq "")} { fail "-sweep and -sweepcommit must be given together" }
 foreach folder [list $spec $trim] {
     if {![file isdirectory $folder]} { fail "no folder $folder" }
 }
+if {$sweep ne "" && ![file isdirectory $sweep]} { fail "no folder $sweep" }
 set plots_dir build/plots
 set doc_dir doc
 file mkdir $plots_dir
@@ -378,6 +386,191 @@ plot trim [join [list \
     "set xtics 0, 4, 31" \
     "plot [join $right {, }]" \
     "unset multiplot"] \n]
+
+# ---- model sweep (make sweep) ----
+
+set clip_us 25.0
+
+# Pressure at which the clamped-plate sensor model gives dC, by bisection.
+proc pressure_at {dc} {
+    global cr_pf
+    set low 0.0
+    set high 1.6443
+    for {set k 0} {$k < 60} {incr k} {
+        set p [expr {($low + $high) / 2.0}]
+        set r [expr {sqrt($p / 1.6444)}]
+        if {$cr_pf * (0.5 * log((1 + $r) / (1 - $r)) / $r - 1) < $dc} { set low $p } else { set high $p }
+    }
+    return [expr {($low + $high) / 2.0}]
+}
+
+# Points of one corner's model_CORNER.txt as a dict {OT GT} -> pressure -> width in us, or
+# over-range where an EQ pulse fell in the last four periods. Every pair the plots use must cover
+# the whole grid, and every other point must have settled within 1 ns, as the sweep requires.
+proc sweep_points {folder corner pairs grid} {
+    set path [file join $folder model_$corner.txt]
+    set lines [split [slurp $path] "\n"]
+    if {![string match "# capwidth_model at $corner parameters *" [lindex $lines 0]]} {
+        fail "$path does not begin with the sweep's header for $corner"
+    }
+    set points {}
+    set number 0
+    foreach line $lines {
+        incr number
+        if {[regexp {^\s*(#|$)} $line]} continue
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 9} { fail "$path line $number does not hold nine fields: '$line'" }
+        foreach value $fields {
+            if {![string is double -strict $value]} { fail "$path line $number is not numeric: '$line'" }
+        }
+        lassign $fields pressure cx dc ot gt width settle periods equalised
+        foreach value [list $ot $gt $periods $equalised] {
+            if {![string is integer -strict $value]} { fail "$path line $number has a fractional count: '$line'" }
+        }
+        set pair [list $ot $gt]
+        set key [format %.2f $pressure]
+        if {[dict exists $points $pair $key]} { fail "$path line $number repeats OT $ot, GT $gt at $key atm" }
+        if {$equalised > 0} {
+            dict set points $pair $key over-range
+        } elseif {$settle > 1.0} {
+            fail "$path line $number has not settled ($settle ns over two periods)"
+        } else {
+            dict set points $pair $key $width
+        }
+    }
+    foreach pair $pairs {
+        foreach pressure $grid {
+            if {![dict exists $points $pair $pressure]} {
+                fail "$path has no point at OT [lindex $pair 0], GT [lindex $pair 1] and $pressure atm"
+            }
+        }
+    }
+    return $points
+}
+
+# One block a curve, with the settled width in the second column and, at an over-range point, the
+# clip in the third. The second flag is 1 where the curve has an over-range point.
+proc sweep_block {points pair grid title} {
+    global clip_us
+    set block "# $title: pressure (atm), settled width (us), over-range mark at the clip (us)\n"
+    set clipped 0
+    foreach pressure $grid {
+        set width [dict get $points $pair $pressure]
+        if {$width eq "over-range"} {
+            append block "$pressure NaN $clip_us\n"
+            set clipped 1
+        } else {
+            append block "$pressure [format %.4f $width] NaN\n"
+        }
+    }
+    return [list "$block\n\n" $clipped]
+}
+
+# A curve and, where it has any, its over-range marks.
+proc sweep_curve {dat index clipped corner dash title} {
+    global colors
+    set curve "'$dat' index $index using 1:2 with lines lc rgb '[dict get $colors $corner]' lw 2 dt $dash"
+    if {$title eq ""} { append curve " notitle" } else { append curve " title '$title'" }
+    if {$clipped} {
+        append curve ", '$dat' index $index using 1:3 with points lc rgb '[dict get $colors $corner]' pt 2 ps 1.5 lw 2 notitle"
+    }
+    return $curve
+}
+
+if {$sweep eq ""} {
+    puts "plots: no -sweep given, so model_transfer and model_trim are not drawn"
+} else {
+    set pairs {{16 8} {0 8} {31 8} {16 0} {16 15}}
+    set grid {}
+    for {set k 0} {$k <= 32} {incr k} {
+        lappend grid [format %.2f [expr {$k * 0.05}]]
+    }
+    set transfer ""
+    set trims ""
+    set transfer_lines {}
+    set left {}
+    set right {}
+    set any_left 0
+    set any_right 0
+    set index 0
+    foreach corner $corners {
+        set points [sweep_points $sweep $corner $pairs $grid]
+        lassign [sweep_block $points {16 8} $grid "$corner, OT = 16, GT = 8"] block clipped
+        append transfer $block
+        lappend transfer_lines [sweep_curve $plots_dir/model_transfer.dat [llength $transfer_lines] $clipped $corner 1 $corner]
+        foreach pair [lrange $pairs 1 end] dash {1 2 1 2} {
+            lassign $pair ot gt
+            lassign [sweep_block $points $pair $grid "$corner, OT = $ot, GT = $gt"] block clipped
+            append trims $block
+            if {$gt == 8} {
+                lappend left [sweep_curve $plots_dir/model_trim.dat $index $clipped $corner $dash ""]
+                set any_left [expr {$any_left || $clipped}]
+            } else {
+                lappend right [sweep_curve $plots_dir/model_trim.dat $index $clipped $corner $dash ""]
+                set any_right [expr {$any_right || $clipped}]
+            }
+            incr index
+        }
+    }
+    spit $plots_dir/model_transfer.dat $transfer
+    spit $plots_dir/model_trim.dat $trims
+
+    # The key names the corners by colour and the codes by dash.
+    foreach corner $corners {
+        lappend left "keyentry with lines lc rgb '[dict get $colors $corner]' lw 2 title '$corner'"
+        lappend right "keyentry with lines lc rgb '[dict get $colors $corner]' lw 2 title '$corner'"
+    }
+    foreach code {0 31} dash {1 2} {
+        lappend left "keyentry with lines lc rgb '#000000' lw 2 dt $dash title 'OT = $code'"
+    }
+    foreach code {0 15} dash {1 2} {
+        lappend right "keyentry with lines lc rgb '#000000' lw 2 dt $dash title 'GT = $code'"
+    }
+    set mark "keyentry with points lc rgb '#000000' pt 2 ps 1.5 lw 2 title 'over-range'"
+    if {$any_left} { lappend left $mark }
+    if {$any_right} { lappend right $mark }
+
+    set ticks {}
+    foreach dc {0 0.05 0.1 0.15 0.2 0.29} {
+        lappend ticks "\"$dc\" [format %.4f [pressure_at $dc]]"
+    }
+    set row_atm [format %.4f [pressure_at 0.15]]
+    set model "capwidth_model with the block benches' parameters"
+
+    plot model_transfer [join [list \
+        "set xlabel 'pressure (atm), clamped-plate sensor model'" \
+        "set ylabel 'pulse width (us)'" \
+        "set x2label 'dC = CX - CR (pF)'" \
+        "set x2tics ([join $ticks {, }])" \
+        "set xtics nomirror" \
+        "set xrange \[0:1.6\]" \
+        "set x2range \[0:1.6\]" \
+        "set yrange \[0:26\]" \
+        "set arrow from graph 0, first $clip_us to graph 1, first $clip_us nohead lc rgb '#000000' dt 3" \
+        "set label 'clip at the CK rise (T/2)' at graph 0.03, first 24.0" \
+        "set arrow from first $row_atm, graph 0 to first $row_atm, graph 1 nohead lc rgb '#808080' dt 3" \
+        "set label 'model row, dC = 0.15 pF' at first $row_atm, graph 0.06 right offset -0.5, 0 tc rgb '#808080'" \
+        "set key at graph 0.03, graph 0.85 left top box opaque" \
+        [footnote "make sweep on $sweepcommit at OT = 16, GT = 8; $model (model)"] \
+        "plot [join $transfer_lines {, }]"] \n]
+
+    plot model_trim [join [list \
+        "set multiplot layout 1, 2" \
+        "set key top left box opaque font ',8'" \
+        "set xlabel 'pressure (atm)'" \
+        "set ylabel 'pulse width (us)'" \
+        "set xrange \[0:1.6\]" \
+        "set yrange \[0:27\]" \
+        "set xtics 0, 0.4, 1.6" \
+        "set arrow from graph 0, first $clip_us to graph 1, first $clip_us nohead lc rgb '#000000' dt 3" \
+        "set title 'offset trim ends, GT = 8'" \
+        [footnote "make sweep on $sweepcommit; $model (model, not transistors)"] \
+        "plot [join $left {, }]" \
+        "unset label 99" \
+        "set title 'gain trim ends, OT = 16'" \
+        "plot [join $right {, }]" \
+        "unset multiplot"] \n]
+}
 
 # ---- drawing ----
 

@@ -5,9 +5,9 @@ SKY130 at 1.8 V (1.62 to 1.98 V, -40 to 85 C). Once per period of a 20 kHz clock
 pulse on OUT whose width is set by charge balance on an integrating capacitor CI. The whole circuit
 runs as transistors at the three corners of the specification. The integrating core ca_core is
 drawn, and every whole-circuit figure below simulates it as extracted from its layout (capacitance
-only), with every other block as its schematic. The real-number model, the logic benches and the
-routed sequencer are not yet part of a CI run, and several rows and goals are still open (section
-9).
+only), with every other block as its schematic. The real-number model (section 3) and the routed
+sequencer (section 8) are given from own runs of 2026-12-24. They and the logic benches are not yet
+part of a CI run, and several rows and goals are still open (section 9).
 
 ## 1. Function
 
@@ -148,11 +148,50 @@ Figure 4. Width change from 1.62 to 1.98 V at dC = 0 and 0.29 pF, each corner's 
 temperature. CI run of d5f7719, supply bench, ca_core extracted, other blocks schematic.
 
 The supply current is 9.45 uA at tt (17.0 uW at 1.8 V, averaged over whole periods at
-dC = 0.145 pF). The model's figures are not yet available.
+dC = 0.145 pF).
 
-> Placeholder for the real-number model: the sweep of width against dC, temperature and supply
-> from `make sweep`, and the model row's figure, are added when the model lands. No model figure
-> is given on this sheet until then.
+The real-number model capwidth_model (SystemVerilog, run in Icarus) follows the loop of section 1
+period by period. It integrates the phase currents on CI, switches the comparator at its thresholds
+after its delays, and contains the ramp's servo and the clip detector with its equalising pulse.
+The current amplifier's residue enters as a charge a period, quadratic in dC through its values at
+dC = 0, FS/2 and FS. The parameters are measured by block testbenches at each corner (`make
+model_params`) and committed beside the model, except the servo's gain, which keeps the value that
+the servo bench measured at slow. The model row checks the model against the whole circuit at
+dC = 0.15 pF and typical codes, where |w_model - w_transistors| must be within 0.5 % FS.
+The own runs of the model bench on 2026-12-24, on the netlists of commit 678fd9b with ca_core
+extracted and the other blocks schematic, gave the figures in the table below. The model row of the
+table above is filled by the next CI run.
+
+| corner | w_model (us), model | w_transistors (us), ca_core extracted | difference (% FS) |
+|---|---|---|---|
+| tt   | 13.659 | 13.695 | 0.207 |
+| slow | 12.827 | 12.852 | 0.142 |
+| fast | 15.016 | 15.050 | 0.196 |
+
+The model is 25 to 36 ns short of the transistors at every corner. Figures 4a and 4b show the model
+over the sensor's pressure range, at typical codes and at the ends of each trim.
+
+![Model: pulse width against pressure](model_transfer.png)
+
+Figure 4a. Settled width against pressure at typical codes (OT = 16, GT = 8), with dC on the top
+axis. make sweep on commit 678fd9b, the real-number model with the block benches' parameters at tt,
+slow and fast (model, not transistors).
+
+![Model: pulse width at the trim ends](model_trim.png)
+
+Figure 4b. Settled width against pressure at OT = 0 and 31 (GT = 8) and at GT = 0 and 15
+(OT = 16). A cross marks an over-range point, drawn at the clip. Same run as figure 4a.
+
+The sweep runs from 0 to 1.6 atm in steps of 0.05 atm, and 1.6 atm gives dC = 0.290 pF, the full
+scale. Each point ran until its width changed by less than 1 ns over two periods. Every point
+settled except three over-range points, all at 1.6 atm: OT = 31 at tt and at fast, and GT = 0 at
+fast. There the pulse reaches the CK rise, the clip detector fires EQ and the loop cycles (17.1,
+23.3 and 25.0 us at tt with OT = 31), so these points have no width. The table that `make sweep`
+writes lists them as over-range. The whole circuit was not run at these points.
+
+The residue term is measured at typical codes only. The residue depends on where IM sits before the
+CK rise, which moves with the trim codes, so the curves at the trim ends carry an error in that term
+that the model row, taken at typical codes, does not bound.
 
 ## 4. Timing
 
@@ -295,16 +334,38 @@ Figure 6. ca_core as drawn for d5f7719 (the layout script has changed only in co
 picture). Drawn from the GDS by the layout picture script, as described in the layout record
 ("ca_core layout").
 
-> Placeholder for the routed sequencer: the picture of capwidth_seq after the stock OpenROAD flow,
-> its area and its slack at slow and fast are added when the flow lands. No figure is given until
-> then.
+The self-test sequencer capwidth_seq, with the reset synchroniser in its RTL, is placed and routed
+by the stock OpenROAD flow on the sky130hd standard cells (figure 7).
+
+![capwidth_seq routed](flow_capwidth_seq.png)
+
+Figure 7. capwidth_seq as routed, metal layers, nwell and outline of the final GDS drawn by KLayout.
+make flow (stock OpenROAD flow, sky130hd), own run of 2026-12-24, routed layout without extraction.
+
+The flow times the block at two corners, slow (ss_n40C_1v60) and fast (ff_n40C_1v95), with TCK at
+250 ns, a derate of 5 % early and late, and a quarter period of external delay on every input and
+output. The figures of the same run are given in the table below.
+
+| figure | value |
+|---|---|
+| die | 98.2 x 98.2 um, core 8848 um2 |
+| standard cells without fill | 454 (66 flops), 4203 um2 |
+| routing violations after detailed routing | 0 |
+| antenna nets | 0 |
+| setup slack, slow / fast | 59.35 / 60.83 ns |
+| hold slack, slow / fast | 0.77 / 0.09 ns |
+
+At both corners the worst setup path runs from the DONE flop to its output port, and at fast the
+worst hold path is a watchdog counter flop's own feedback. No DRC with the kit's rule deck and no
+LVS have been run on the routed block.
 
 ## 9. Open items
 
 The project's list of open items is signoff/pending, and `make test` prints it. In the CI run of
 d5f7719 the open rows were cmfb_stability (50.8 deg at fast against 60) and the rows of the model,
-the logic bench, the reset test and the OpenROAD flow, which were not built yet, as were the
-planted faults in the model and in the logic. The own runs add
+the logic bench, the reset test and the OpenROAD flow. These benches and the planted faults in the
+model and in the logic were built after that run and are not yet part of a CI run. Their own runs
+meet the model row at every corner and the flow's rows (sections 3 and 8). The own runs add
 the following misses: input settling with 5 pF on a pin (10.25 us at slow against 10 us), the
 jitter with 5 pF pins, the pin capacitance above, the phase-B slope against the clean-pulse
 budget, recovery after a CK stop, the ramp's foot on one mismatch seed at slow, the narrowest
@@ -314,13 +375,15 @@ for temperature (0.5 % FS) and nonlinearity (0.3 % FS) are missed at fast.
 
 ## 10. Curves and their generator
 
-Figures 1 to 5 are drawn by tools/plots.tcl, which reads recorded run folders, writes the plotted
-data under build/plots/ and calls gnuplot. They were made with
+Figures 1 to 5, 4a and 4b are drawn by tools/plots.tcl, which reads recorded run folders, writes
+the plotted data under build/plots/ and calls gnuplot. They were made with
 
-    tclsh tools/plots.tcl -spec SPEC -commit d5f7719 -trim TRIM -trimcommit 9bf6f44
+    tclsh tools/plots.tcl -spec SPEC -commit d5f7719 -trim TRIM -trimcommit 9bf6f44 \
+        -sweep build/sweep -sweepcommit 678fd9b
 
 where SPEC is the spec folder of the CI run of d5f7719 (build/signoff/capwidth/spec after its `make
-test`) and TRIM the trim folder of `signoff sim signoff/capwidth.toml trim --corner tt,slow,fast`.
+test`), TRIM the trim folder of `signoff sim signoff/capwidth.toml trim --corner tt,slow,fast`,
+and build/sweep the output of `make sweep`.
 In place of a waveform the script also reads its list of pulses as `tclsh tools/pwmeas.tcl widths`
 prints it, so the curves can be drawn again from those lists once the waveforms are gone. A missing
 file or a run that has not settled stops it with an error. The characteristics table of section 3 is

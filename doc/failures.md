@@ -871,13 +871,26 @@ ca_core, other blocks schematic), recorded in doc/own-runs.md.
 ## Logic bench and sequencer (2026-12-24)
 
 - **A tolerance that the specification does not give.** The first cut of the logic bench held the
-  typical self-test count to 353.1 +- 6.8 ticks (half a tick and 0.5 % FS a period). The model
-  gave 344, as the transistors do at tt (CI run of d5f7719), because the pedestal there is 0.29 us
+  typical self-test count to 353.1 +- 6.8 ticks (half a tick and 0.5 % FS a period). The model gave
+  344, as the transistors do at tt (CI run of d5f7719), because the pedestal there is 0.29 us
   short, inside the 2 % FS that the pedestal_typical row allows. Fix: the nominal case holds the
-  count to the bench's own tally of PWM samples exactly, and to 353.1 +- 19.1 ticks (pedestal within
-  2 % FS and span within 2 %, as the typical rows allow, plus half a tick, in each of 8 periods);
-  the 4 % window case is unchanged.
+  count to the bench's own tally of PWM samples exactly, and to 353.1 +- 19.1 ticks (pedestal
+  within 2 % FS and span within 2 %, as the typical rows allow, plus half a tick, in each of 8
+  periods); the 4 % window case is unchanged.
 - **Reset released with no synchroniser.** RST_N cleared every flop directly, so its release could
   fall inside a flop's recovery window and leave the state machine split. Fix: RST_N still asserts
-  at once but is released through two flops on TCK (seq_tb, the reset test and the logic bench
-  pass with it).
+  at once but is released through two flops on TCK (seq_tb, the reset test and the logic bench pass
+  with it).
+- **A larger maximum step, not taken.** Raising the simulator's maximum step from 20 ns cuts the
+  time points of the tmax-bound stretches, but at 100 ns the offset bench's unsettled seed 19 moved
+  by 0.5 % FS and the whole circuit's widths scattered by +-40 ns from period to period, and at 40
+  ns the saving was 13 to 20 % for moves of up to 3.5 ns (Own runs, section 21). The benches keep
+  20 ns, and the behavioural TCK was taken instead.
+- **KLU, withdrawn.** With `.options klu` in the whole-circuit and offset decks, the `.ci/run` of
+  678fd9b took 66 minutes and 400 CPU-minutes, and every row came out as before except that the
+  fast corner's dC = 0 point (nl_0 and supply at 1.98 V, the same run) failed the settled rule:
+  10.7 ns over the last two periods. Its widths scatter by about +-8 ns from period to period with
+  either solver (4.9523 to 4.9696 us with KLU, 4.9582 to 4.9663 us with Sparse), so the 10 ns rule
+  sits at the edge of that scatter and the solver's rounding decides it. Fix: the decks are back on
+  Sparse, whose runs are the ones the rows were met with; the scatter stays open (signoff/pending,
+  fast-pedestal-scatter).

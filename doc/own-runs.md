@@ -554,3 +554,73 @@ periods after the rise and five after the fall, settling at 5.798 us at 0.4 atm 
 pulse rose in the run, but at constant pressure period 40 came out 1.59 us long and decayed over
 five periods, and period 49 came out 0.18 us long (signoff/pending, step-event). Its cause was not
 isolated in this run.
+
+## 21. Simulation cost of the whole-circuit benches (2026-12-24)
+
+The selftest bench set the end of CI, so its TCK source and the solver were compared on cuts of the
+whole circuit at tt (each a run of ngspice on a deck written by `signoff sim`, extracted ca_core
+and the other blocks schematic; the TCK cuts and the whole-circuit runs at 100 and 250 ns ran
+without signoff's start-up file, the other comparisons with it). Three periods of the selftest
+bench took the time points listed in the table below.
+
+| TCK source | time points, 3 periods | CPU (s) |
+|---|---|---|
+| pulse source, 1 kOhm and 5 fF | 41,204 | 325 |
+| pulse source, 1 kOhm, no capacitor | 24,290 | 201 |
+| behavioural source (tanh of a sine), 1 kOhm | 14,034 | 145 |
+| TCK held low | 13,783 | 141 |
+
+The whole selftest bench with the behavioural TCK gave 344 ticks at tt, as the CI run of d5f7719
+did with the pulse source, and 79,764 time points (build/own/selftest_b_tt, 19.7 CPU-minutes). With
+KLU as well it gave 344 ticks again in 12.6 CPU-minutes (build/own/klu_selftest_tt), but KLU was
+withdrawn after the CI run of 678fd9b (Design failures, "Logic bench and sequencer").
+
+KLU against Sparse 1.3 was run side by side on the same decks, so that both saw the same load. The
+results are given in the table below.
+
+| deck | Sparse | KLU | figure, Sparse and KLU |
+|---|---|---|---|
+| offset bench, slow, seed 1 | 166 s | 142 s | offset -1.0808 and -1.0837 % FS |
+| whole circuit, tt, OT = 16, dC = 0, ten periods | 332 s | 290 s | last-two-period widths 4.7145 and 4.7176 us |
+| narrow bench, slow (CI run of d5f7719 and build/own/klu_narrow_slow) | | | every width the same to 0.1 ns, clean = 1 |
+
+A larger maximum step was tried as well and was not taken. The table below gives the offset
+bench's figure at slow with the step limited to each value (seed 1 at every step, seeds 2 and 19
+at three).
+
+| maximum step | 10 ns | 20 ns | 40 ns | 60 ns | 100 ns | 250 ns |
+|---|---|---|---|---|---|---|
+| seed 1, offset (% FS) | -1.0979 | -1.0808 | -1.0912 | -1.0961 | -1.1151 | -1.1454 |
+| seed 1, CPU (s) | 398 | 178 | 155 | 116 | 59 | 56 |
+| seed 2, offset (% FS) | | 0.1075 | | 0.0721 | 0.0673 | |
+| seed 19, offset (% FS) | | -12.097 | | -11.818 | -11.594 | |
+
+Seed 19, whose servo still drifts 6.5 % FS a period at the end, moves by 0.5 % FS at 100 ns, and
+the whole circuit at 100 ns scattered by +-40 ns from period to period (ten periods at tt, dC = 0
+and 0.29 pF) against +-3 ns at 20 ns. At 40 ns the whole circuit cost 20 % less and its settled
+widths moved by 0.6 and 3.5 ns.
+
+## 22. Model, logic bench, reset test and flow (2026-12-24)
+
+The model bench (`make model`, one corner at a time, working tree of 678fd9b) gave the widths at
+dC = 0.15 pF with typical codes listed in the table below. The transistor widths come from the
+whole circuit with the extracted ca_core, ten periods, settled within 3.8 ns over the last two.
+
+| corner | model (us) | transistors (us) | model.err_pct_fs | CPU (min) |
+|---|---|---|---|---|
+| tt | 13.659 | 13.695 | 0.207 | 6.9 |
+| slow | 12.827 | 12.852 | 0.142 | 6.5 |
+| fast | 15.016 | 15.050 | 0.196 | 7.0 |
+
+The model is 25 to 36 ns short at every corner. The planted fault clip_sample_inverted (the clip
+detector's sampling gate wired to Q instead of QH) left the block parameters as they were, and
+the circuit then gave 12.538 us at tt with EQ in every period, so the error rose to 6.41 % FS
+(run on a patched copy at tt only).
+
+The logic bench (`make logic`) made 21 checks with no failure: 17 at typical, with every case of
+the sequencer, and the 4 % window at the slow and fast parameter files. Its saturation case fails
+with the planted fault count_saturation_lost (code 3904 against 8000). The reset test (`make
+reset`) found no unknown output over 4000 TCK cycles from power-up. The stock OpenROAD flow (`make
+flow`, with the reset synchroniser) routed the sequencer with no violation and no antenna net,
+with setup slack of 59.35 ns (slow) and 60.83 ns (fast) and hold slack of 0.77 ns (slow) and
+0.09 ns (fast).
