@@ -240,3 +240,18 @@ four and five periods, and two spontaneous width errors at constant pressure sta
 (step-event). The ``.ci/run`` of 840d01e met every transistor row at the three corners on the
 extracted core except cmfb_stability (50.8 deg at fast, five recorded attempts), and took 72
 minutes. The run of d5f7719 gave the same figures in 79 minutes (ci-time).
+
+8. State after the model, logic and flow benches
+=================================================
+
+The real-number model, the sequencer's logic bench, its reset test and its stock OpenROAD flow are
+rows of the CI run now, and the model fault (the clip detector's sampling gate wired to Q) and the
+logic fault (the count's saturation guard lost) are caught by them. The model agrees with the
+transistors at dC = 0.15 pF within 0.21 % FS at the three corners (model bench, extracted ca_core).
+The sequencer gained a reset synchroniser, because RST_N was released straight into every flop
+(Design failures, "Logic bench and sequencer"), and its flow closes with 0.09 ns of hold slack at
+the fast corner. The selftest bench takes its TCK from a behavioural source, which cuts its cost
+about threefold with the same count, and the temperature bench runs the ends of the range only. The
+CI run of d81b251 took 58.6 minutes, over the aim of 30 (ci-time). The fast corner's pedestal point
+scatters by about +-8 ns from period to period, at the edge of the 10 ns settled rule
+(fast-pedestal-scatter). The figures of the CI run are in the README's results table.

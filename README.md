@@ -28,7 +28,7 @@ by charge balance on an integrating capacitor CI. Its blocks are shown below.
 The table below is written by the results script from the last `make test`.
 
 <!-- results: begin -->
-Made by tools/results.tcl from `make test` of d5f7719 (2026-12-24 03:44 UTC), the command that CI runs: `signoff run` on
+Made by tools/results.tcl from `make test` of d81b251 (2026-12-24 08:53 UTC), the command that CI runs: `signoff run` on
 each configuration in signoff/. Verdicts: ca_core SIGNOFF PASS, capwidth SIGNOFF OPEN. In capwidth every
 whole-circuit figure simulates the drawn core ca_core as extracted from its layout (capacitance
 only) and every other block as its schematic; benches that open a loop inside ca_core use its
@@ -44,7 +44,7 @@ schematic and say so. A row marked pending is listed in signoff/pending with its
 | capwidth | jitter | 0.4809881 % FS (at most 0.5) at fast; 3 values from 0.39812 to 0.48099 | pass |
 | capwidth | power | 17.0058 uW (at most 60) at tt | pass |
 | capwidth | selftest | 344 TCK ticks (at least 339, at most 367) at tt; 3 values from 344 to 352 | pass |
-| capwidth | model | there is no [[bench]] named model yet | fail (pending) |
+| capwidth | model | 0.2052 % FS (at most 0.5) at tt; 3 values from 0.109 to 0.2052 | pass |
 | capwidth | pedestal_typical | 4.7112 us (at least 4.65, at most 5.35) at tt | pass |
 | capwidth | span_typical | 17.4045 us (at least 17.15, at most 17.85) at tt | pass |
 | capwidth | pedestal | 4.7112 us (at least 4.3, at most 5.7) at tt; 3 values from 4.7112 to 4.9604 | pass |
@@ -53,24 +53,26 @@ schematic and say so. A row marked pending is listed in signoff/pending with its
 | capwidth | buffer_stability | 88.3801 deg (at least 60) at fast; 3 values from 88.38 to 89.234 | pass |
 | capwidth | input_stability | 77.3502 deg (at least 60) at fast; 3 values from 77.35 to 79.402 | pass |
 | capwidth | startup | 10.45 us (at most 50) at slow; 3 values from 10.23 to 10.45 | pass |
-| capwidth | logic_bench | there is no [[bench]] named logic yet | fail (pending) |
-| capwidth | logic_checks | there is no [[bench]] named logic yet | fail (pending) |
-| capwidth | reset_x | there is no [[bench]] named reset yet | fail (pending) |
-| capwidth | reset_cycles | there is no [[bench]] named reset yet | fail (pending) |
-| capwidth | route_violations | there is no [[bench]] named flow yet | fail (pending) |
-| capwidth | setup_slow | there is no [[bench]] named flow yet | fail (pending) |
-| capwidth | setup_fast | there is no [[bench]] named flow yet | fail (pending) |
-| capwidth | hold_slow | there is no [[bench]] named flow yet | fail (pending) |
-| capwidth | hold_fast | there is no [[bench]] named flow yet | fail (pending) |
+| capwidth | logic_bench | 0 (at most 0) at tt | pass |
+| capwidth | logic_checks | 21 (at least 10) at tt | pass |
+| capwidth | reset_x | 0 (at most 0) at tt | pass |
+| capwidth | reset_cycles | 4000 (at least 16) at tt | pass |
+| capwidth | route_violations | 0 (at most 0) at tt | pass |
+| capwidth | setup_slow | 59.3467 ns (at least 0) at tt | pass |
+| capwidth | setup_fast | 60.825 ns (at least 0) at tt | pass |
+| capwidth | hold_slow | 0.7745 ns (at least 0) at tt | pass |
+| capwidth | hold_fast | 0.0895 ns (at least 0) at tt | pass |
 | capwidth | offset_drift | 0.2763122 % FS (at least -1.5, at most 1.5) at slow sample 2; 40 values from -0.27453 to 0.27631 | pass |
 | capwidth | narrow_clean | 1 (at least 1) at tt; 3 values from 1 to 1 | pass |
 <!-- results: end -->
 
-In that run, as in the one of 840d01e, every row on transistors was met at tt, slow and fast,
-except cmfb_stability, whose five recorded attempts are in Design failures. The rows still open
-are those of the model, the logic bench, the reset test and the OpenROAD flow, which are not built
-yet. The own runs of the width range, the pin loads and the pressure step are recorded in Own
-runs, and their misses in signoff/pending.
+In that run (`.ci/run` on a clean clone with an empty HOME, 58.6 minutes on 8 cores) every row
+was met at tt, slow and fast except cmfb_stability, whose five recorded attempts are in Design
+failures. The model agrees with the transistors within 0.21 % FS, the logic bench, the reset test
+and the sequencer's flow meet their rows, and the four planted faults (bias start-up, clip
+detector, sequencer count, core layout) are each caught. The own runs of the width range, the pin
+loads, the pressure step and the model's sweep are recorded in Own runs, and their misses in
+signoff/pending, which `make test` prints.
 
 ## 2. Design
 
@@ -98,12 +100,16 @@ The main make targets are listed below.
                   # build/logs/), then signoff/pending
     make layout   # ca_core drawn from its netlist into build/layout/ca_core.gds
     make demo     # the whole circuit at typical over the sensor's pressure range
+    make model    # the real-number model against the transistors at each corner
+    make sweep    # the model over 0 to 1.6 atm and the trim ends, into build/sweep/
+    make flow     # the sequencer through the stock OpenROAD flow, and its picture in doc/
 
 Own runs beside the rows are make targets whose results are recorded in Own runs: `make range`
 (width range over both trims), `make pins` (0 to 5 pF on each sensor pin), `make step`
 (100 periods tracking a pressure step), `make windup`, `make trim`, `make servo`, `make crossings`
 (each block's shortest bench at the crossing corners) and others listed in the Makefile.
-`tclsh tools/results.tcl` rewrites the results table from the last `make test`.
+`tclsh tools/results.tcl` rewrites the results tables of this file and of the datasheet from the
+last `make test`, and `tclsh tools/plots.tcl` draws the datasheet's curves from recorded runs.
 
 ## 4. Required tools
 
@@ -115,3 +121,5 @@ The following must be installed on the machine:
 - ngspice 45 with d_cosim, Magic, netgen and KLayout (run by signoff for DRC, LVS and
   extraction), Icarus Verilog 13, Tcl 8.6 with tcllib, and the SKY130 kit under `$PDK_ROOT`
   (sky130A).
+- Yosys, OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME`, for the sequencer's flow bench.
+- gnuplot, for tools/plots.tcl only (not used in CI).

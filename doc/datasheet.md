@@ -5,9 +5,9 @@ SKY130 at 1.8 V (1.62 to 1.98 V, -40 to 85 C). Once per period of a 20 kHz clock
 pulse on OUT whose width is set by charge balance on an integrating capacitor CI. The whole circuit
 runs as transistors at the three corners of the specification. The integrating core ca_core is
 drawn, and every whole-circuit figure below simulates it as extracted from its layout (capacitance
-only), with every other block as its schematic. The real-number model (section 3) and the routed
-sequencer (section 8) are given from own runs of 2026-12-24. They and the logic benches are not yet
-part of a CI run, and several rows and goals are still open (section 9).
+only), with every other block as its schematic. The real-number model (section 3), the logic
+benches and the routed sequencer (section 8) are rows of the CI run whose table is in section 3,
+and the rows and goals still open are listed in section 9.
 
 ## 1. Function
 
@@ -78,7 +78,7 @@ the table below.
 ## 3. Characteristics
 
 <!-- results: begin -->
-The table below was made by tools/results.tcl from `make test` of d5f7719 (2026-12-24 03:44 UTC).
+The table below was made by tools/results.tcl from `make test` of d81b251 (2026-12-24 08:53 UTC).
 It gives every row of both configurations with its limit, the worst value over the corners and
 mismatch samples, where that value occurred, and the netlist that the bench simulated (ca_core
 extracted from its layout, capacitance only, with every other block schematic, or schematic
@@ -94,7 +94,7 @@ throughout). Verdicts: ca_core SIGNOFF PASS, capwidth SIGNOFF OPEN.
 | capwidth | jitter | at most 0.5 | 0.4809881 | % FS | fast | ca_core extracted | met |
 | capwidth | power | at most 60 | 17.0058 | uW | tt | ca_core extracted | met |
 | capwidth | selftest | at least 339, at most 367 | 344 | TCK ticks | tt | ca_core extracted | met |
-| capwidth | model | at most 0.5 | not measured: no bench named model yet | % FS | - | not run | open item |
+| capwidth | model | at most 0.5 | 0.2052 | % FS | tt | ca_core extracted | met |
 | capwidth | pedestal_typical | at least 4.65, at most 5.35 | 4.7112 | us | tt | ca_core extracted | met |
 | capwidth | span_typical | at least 17.15, at most 17.85 | 17.4045 | us | tt | ca_core extracted | met |
 | capwidth | pedestal | at least 4.3, at most 5.7 | 4.7112 | us | tt | ca_core extracted | met |
@@ -103,15 +103,15 @@ throughout). Verdicts: ca_core SIGNOFF PASS, capwidth SIGNOFF OPEN.
 | capwidth | buffer_stability | at least 60 | 88.3801 | deg | fast | schematic | met |
 | capwidth | input_stability | at least 60 | 77.3502 | deg | fast | schematic | met |
 | capwidth | startup | at most 50 | 10.45 | us | slow | schematic | met |
-| capwidth | logic_bench | at most 0 | not measured: no bench named logic yet |  | - | not run | open item |
-| capwidth | logic_checks | at least 10 | not measured: no bench named logic yet |  | - | not run | open item |
-| capwidth | reset_x | at most 0 | not measured: no bench named reset yet |  | - | not run | open item |
-| capwidth | reset_cycles | at least 16 | not measured: no bench named reset yet |  | - | not run | open item |
-| capwidth | route_violations | at most 0 | not measured: no bench named flow yet |  | - | not run | open item |
-| capwidth | setup_slow | at least 0 | not measured: no bench named flow yet | ns | - | not run | open item |
-| capwidth | setup_fast | at least 0 | not measured: no bench named flow yet | ns | - | not run | open item |
-| capwidth | hold_slow | at least 0 | not measured: no bench named flow yet | ns | - | not run | open item |
-| capwidth | hold_fast | at least 0 | not measured: no bench named flow yet | ns | - | not run | open item |
+| capwidth | logic_bench | at most 0 | 0 |  | tt | schematic | met |
+| capwidth | logic_checks | at least 10 | 21 |  | tt | schematic | met |
+| capwidth | reset_x | at most 0 | 0 |  | tt | schematic | met |
+| capwidth | reset_cycles | at least 16 | 4000 |  | tt | schematic | met |
+| capwidth | route_violations | at most 0 | 0 |  | tt | schematic | met |
+| capwidth | setup_slow | at least 0 | 59.3467 | ns | tt | schematic | met |
+| capwidth | setup_fast | at least 0 | 60.825 | ns | tt | schematic | met |
+| capwidth | hold_slow | at least 0 | 0.7745 | ns | tt | schematic | met |
+| capwidth | hold_fast | at least 0 | 0.0895 | ns | tt | schematic | met |
 | capwidth | offset_drift | at least -1.5, at most 1.5 | 0.2763122 | % FS | slow sample 2 | ca_core extracted | met |
 | capwidth | narrow_clean | at least 1 | 1 |  | tt | ca_core extracted | met |
 | capwidth | temperature_stretch | at most 0.5 | 1.24987 | % FS | fast | ca_core extracted | stretch row, missed |
@@ -158,17 +158,16 @@ dC = 0, FS/2 and FS. The parameters are measured by block testbenches at each co
 model_params`) and committed beside the model, except the servo's gain, which keeps the value that
 the servo bench measured at slow. The model row checks the model against the whole circuit at
 dC = 0.15 pF and typical codes, where |w_model - w_transistors| must be within 0.5 % FS.
-The own runs of the model bench on 2026-12-24, on the netlists of commit 678fd9b with ca_core
-extracted and the other blocks schematic, gave the figures in the table below. The model row of the
-table above is filled by the next CI run.
+The model bench of the CI run of d81b251, with ca_core extracted and the other blocks schematic,
+gave the figures in the table below.
 
 | corner | w_model (us), model | w_transistors (us), ca_core extracted | difference (% FS) |
 |---|---|---|---|
-| tt   | 13.659 | 13.695 | 0.207 |
-| slow | 12.827 | 12.852 | 0.142 |
-| fast | 15.016 | 15.050 | 0.196 |
+| tt   | 13.659 | 13.695 | 0.205 |
+| slow | 12.827 | 12.846 | 0.109 |
+| fast | 15.016 | 15.050 | 0.194 |
 
-The model is 25 to 36 ns short of the transistors at every corner. Figures 4a and 4b show the model
+The model is 19 to 36 ns short of the transistors at every corner. Figures 4a and 4b show the model
 over the sensor's pressure range, at typical codes and at the ends of each trim.
 
 ![Model: pulse width against pressure](model_transfer.png)
@@ -326,7 +325,7 @@ load only, and a larger load needs a buffer.
 
 The integrating core ca_core (ca with its two inputs, cmfb and the split CI) is drawn by a Magic
 script from its netlist and measures 618.1 x 642.4 um (3.97e5 um2). DRC, LVS and extraction pass in
-the CI run of d5f7719 (ca_core SIGNOFF PASS).
+the CI run of d81b251 (ca_core SIGNOFF PASS).
 
 ![ca_core layout](layout_ca_core.png)
 
@@ -340,7 +339,8 @@ by the stock OpenROAD flow on the sky130hd standard cells (figure 7).
 ![capwidth_seq routed](flow_capwidth_seq.png)
 
 Figure 7. capwidth_seq as routed, metal layers, nwell and outline of the final GDS drawn by KLayout.
-make flow (stock OpenROAD flow, sky130hd), own run of 2026-12-24, routed layout without extraction.
+flow bench of the CI run of d81b251 (stock OpenROAD flow, sky130hd, as `make flow` runs it), routed
+layout without extraction.
 
 The flow times the block at two corners, slow (ss_n40C_1v60) and fast (ff_n40C_1v95), with TCK at
 250 ns, a derate of 5 % early and late, and a quarter period of external delay on every input and
@@ -362,16 +362,14 @@ LVS have been run on the routed block.
 ## 9. Open items
 
 The project's list of open items is signoff/pending, and `make test` prints it. In the CI run of
-d5f7719 the open rows were cmfb_stability (50.8 deg at fast against 60) and the rows of the model,
-the logic bench, the reset test and the OpenROAD flow. These benches and the planted faults in the
-model and in the logic were built after that run and are not yet part of a CI run. Their own runs
-meet the model row at every corner and the flow's rows (sections 3 and 8). The own runs add
-the following misses: input settling with 5 pF on a pin (10.25 us at slow against 10 us), the
-jitter with 5 pF pins, the pin capacitance above, the phase-B slope against the clean-pulse
-budget, recovery after a CK stop, the ramp's foot on one mismatch seed at slow, the narrowest
-widths at slow, an unexplained width event in the step run, the jitter aim of 0.4 % FS, and the
-CI time (79 minutes and 496 CPU-minutes against 30 minutes and 150 CPU-minutes). The stretch rows
-for temperature (0.5 % FS) and nonlinearity (0.3 % FS) are missed at fast.
+d81b251 the one open row was cmfb_stability (50.8 deg at fast against 60), and all four planted
+faults were caught. The own runs add the following misses: input settling with 5 pF on a pin
+(10.25 us at slow against 10 us), the jitter with 5 pF pins, the pin capacitance above, the
+phase-B slope against the clean-pulse budget, recovery after a CK stop, the ramp's foot on one
+mismatch seed at slow, the narrowest widths at slow, an unexplained width event in the step run,
+the jitter aim of 0.4 % FS, the period-to-period scatter of the pedestal at fast, and the CI time
+(58.6 minutes and 354 CPU-minutes against 30 minutes and 150 CPU-minutes). The stretch rows for
+temperature (0.5 % FS) and nonlinearity (0.3 % FS) are missed at fast.
 
 ## 10. Curves and their generator
 

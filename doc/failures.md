@@ -866,7 +866,10 @@ ca_core, other blocks schematic), recorded in doc/own-runs.md.
   13,800 with TCK held low. The whole bench at tt (build/own/selftest_b_tt) gave 344 ticks as
   before, in 22.4 minutes on a lightly loaded machine. An edge reaches the sequencer up to one
   time step (20 ns at most) late, well inside a tick. The temperature bench runs -40, 27 and
-  85 C only (the five-point runs put the largest change at an end at each corner).
+  85 C only (the five-point runs put the largest change at an end at each corner). With the
+  model, logic, reset and flow benches and two more faults added, the `.ci/run` of d81b251
+  took 58.6 minutes and 354 CPU-minutes, under the hour but over the aim of 30 minutes
+  (ci-time).
 
 ## Logic bench and sequencer (2026-12-24)
 

@@ -624,3 +624,72 @@ reset`) found no unknown output over 4000 TCK cycles from power-up. The stock Op
 flow`, with the reset synchroniser) routed the sequencer with no violation and no antenna net,
 with setup slack of 59.35 ns (slow) and 60.83 ns (fast) and hold slack of 0.77 ns (slow) and
 0.09 ns (fast).
+
+## 23. Model sweep (`make sweep`, commit 678fd9b)
+
+The real-number model with the committed parameter files of each corner gives the settled widths
+listed in the table below at typical codes (every 0.2 atm shown; the full 0.05 atm grid is in
+build/sweep/table.md of the run). The figures come from the model, not from transistors.
+
+| pressure (atm) | CX (pF) | tt (us) | slow (us) | fast (us) |
+|---|---|---|---|---|
+| 0.00 | 0.1900 | 4.722 | 4.891 | 4.954 |
+| 0.20 | 0.1983 | 5.220 | 5.334 | 5.511 |
+| 0.40 | 0.2081 | 5.808 | 5.856 | 6.170 |
+| 0.60 | 0.2200 | 6.519 | 6.488 | 6.966 |
+| 0.80 | 0.2349 | 7.409 | 7.278 | 7.965 |
+| 1.00 | 0.2546 | 8.583 | 8.321 | 9.284 |
+| 1.20 | 0.2828 | 10.266 | 9.815 | 11.180 |
+| 1.40 | 0.3309 | 13.119 | 12.347 | 14.404 |
+| 1.60 | 0.4801 | 21.906 | 20.142 | 24.428 |
+
+At the ends of each trim code the model gives the widths in the next table. An over-range point
+clips at T/2 with EQ firing, as the transistors do at OT = 31 (Own runs, section 20). The model's
+residue term is fitted at typical codes, so the trim ends carry an error that the model row does
+not bound.
+
+| OT | GT | corner | width at 0 atm (us) | width at 1.6 atm (us) |
+|---|---|---|---|---|
+| 16 | 8 | tt | 4.722 | 21.906 |
+| 16 | 8 | slow | 4.891 | 20.142 |
+| 16 | 8 | fast | 4.954 | 24.428 |
+| 0 | 8 | tt | 0.520 | 17.705 |
+| 0 | 8 | slow | 0.536 | 15.787 |
+| 0 | 8 | fast | 0.807 | 20.281 |
+| 31 | 8 | tt | 8.660 | over-range |
+| 31 | 8 | slow | 8.974 | 24.225 |
+| 31 | 8 | fast | 8.842 | over-range |
+| 16 | 0 | tt | 4.721 | 23.954 |
+| 16 | 0 | slow | 4.890 | 21.957 |
+| 16 | 0 | fast | 4.987 | over-range |
+| 16 | 15 | tt | 4.722 | 20.114 |
+| 16 | 15 | slow | 4.892 | 18.554 |
+| 16 | 15 | fast | 4.926 | 22.368 |
+
+## 24. Cost of the CI run of d81b251
+
+The `.ci/run` of d81b251 (clean clone, empty HOME, idle machine apart from it) took 58.6 minutes
+on 8 cores and 354 CPU-minutes in all. The minutes of each bench's runs, one thread each and
+measured from each run folder's first to last file, are listed in the table below against the
+plan's budget a bench. Runs of under half a minute are left out, and eight workers share the
+machine, so these minutes run somewhat above the CPU time.
+
+| bench | runs | run minutes | budget (min) |
+|---|---|---|---|
+| offset | 40 | 102.0 | 40 |
+| nl | 3 | 51.5 | 25 |
+| selftest | 3 | 46.6 | 30 |
+| supply | 3 | 43.4 | 20 |
+| temp | 3 | 32.7 | 15 |
+| model | 3 | 22.3 |  |
+| drift | 40 | 21.7 | 10 |
+| narrow | 3 | 18.1 | 8 |
+| power | 1 | 4.5 |  |
+| flow | 1 | 2.0 |  |
+| noise | 3 | 1.0 |  |
+| model fault (clip_sample_inverted), three corners | 3 | about 35 | |
+| ca_core: core | 40 | 16.4 | 10 |
+
+The offset bench alone is over twice its budget, and the whole-circuit benches together about
+twice theirs, so the 150 CPU-minutes of the plan are not met (signoff/pending, ci-time).
+
