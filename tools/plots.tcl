@@ -13,6 +13,7 @@
 # build/plots/*.dat and *.gp and doc/*.png.
 
 source [file join [file dirname [info script]] pwmeas.tcl]
+source [file join [file dirname [info script]] textfile.tcl]
 
 set corners {tt slow fast}
 set colors  {tt "#1f4e9a" slow "#2a8a3e" fast "#c0392b"}
@@ -24,19 +25,6 @@ proc fail {message} {
     exit 1
 }
 
-proc slurp {path} {
-    if {![file readable $path]} { fail "can't read $path" }
-    set stream [open $path r]
-    set text [read $stream]
-    close $stream
-    return $text
-}
-
-proc spit {path text} {
-    set stream [open $path w]
-    puts -nonewline $stream $text
-    close $stream
-}
 
 # ---- recorded runs ----
 

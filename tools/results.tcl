@@ -17,13 +17,7 @@ proc fail {message} {
     exit 1
 }
 
-proc slurp {path} {
-    if {![file readable $path]} { fail "can't read $path" }
-    set stream [open $path r]
-    set text [read $stream]
-    close $stream
-    return $text
-}
+source [file join [file dirname [info script]] textfile.tcl]
 
 # Text between a file's results markers, replaced.
 proc splice {path body} {
@@ -34,9 +28,7 @@ proc splice {path body} {
     set last [string first $end $text]
     if {$first < 0 || $last < $first} { fail "$path has no results markers" }
     set text "[string range $text 0 [expr {$first + [string length $begin] - 1}]]\n[join $body \n]\n[string range $text $last end]"
-    set stream [open $path w]
-    puts -nonewline $stream $text
-    close $stream
+    spit $path $text
 }
 
 # ---- arguments ----
