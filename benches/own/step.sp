@@ -24,8 +24,12 @@ bsx vs inx i = ddt((cxp(v(press)) - cx_low) * v(vs, inx))
 .control
 set wr_singlescale
 set wr_vecnames
-save v(out) v(press) v(ck) v(xdut.eq)
+save v(out) v(press) v(ck) v(xdut.eq) v(xdut.outp) v(xdut.outn) v(xdut.q) v(xdut.ckb)
+save v(xdut.xglue.hb) v(xdut.xglue.s) v(xdut.xglue.p) v(vs) v(xdut.vs_int)
+save v(xdut.xramp.vr) v(xdut.xramp.vh) v(xdut.xramp.vh1)
 tran 20n 5000u
 wrdata step.txt v(out) v(press) v(ck) v(xdut.eq)
+wrdata step_nodes.txt v(xdut.outp) v(xdut.outn) v(xdut.q) v(xdut.eq) v(xdut.xglue.hb) v(xdut.xglue.s)
++ v(xdut.xglue.p) v(vs) v(xdut.vs_int) v(xdut.xramp.vr) v(xdut.xramp.vh) v(xdut.xramp.vh1) v(xdut.ckb)
 .endc
 .end

@@ -897,3 +897,23 @@ ca_core, other blocks schematic), recorded in doc/own-runs.md.
   sits at the edge of that scatter and the solver's rounding decides it. Fix: the decks are back on
   Sparse, whose runs are the ones the rows were met with; the scatter stays open (signoff/pending,
   fast-pedestal-scatter).
+
+## Step event and fast pedestal scatter (branch event)
+
+- **A charge kick in phase A at constant pressure (step-event), first look.** The step bench
+  rerun at tt with vd, Q, EQ, the clip detector's HB, S and P, the ramp's VR, VH, VH1, VS and CKB
+  saved (benches/own/step.sp, run of 2026-12-24 in /tmp/event/step1) repeats the event exactly:
+  period 40 (CK rise at 1950 us, pulse from 1975 us) gives 11.880 us against 10.29 us, then 10.930,
+  10.536, 10.387, 10.325 us, and period 49 gives 10.473 us. EQ has no rise in the whole run, HB,
+  S and P follow their usual sequence, and VR, VS and VH match the period before to 0.1 mV. Q
+  trips 0.204 us after the midpoint of phase A in both periods, at the same vd. From 0.5 us after
+  that trip, vd climbs faster than in the period before, and the difference grows to 20.9 mV by
+  the CK fall with a time constant of 2 to 3 us, then stays. The kick therefore lands on CI in
+  phase A just after Q rises, from inside the drawn core or the comparator's load on vd, and not
+  from the clip detector or the ramp. Cause not isolated: the core's internal nodes (summing
+  nodes, MODn's drains, the CMFB) were not saved in this run. No change made.
+- **Fast pedestal scatter, first look.** The nl bench at fast (run of 2026-12-24 in
+  /tmp/event/nlfast, schematic of the other blocks, extracted ca_core, Sparse) gives at dC = 0 the
+  widths 5.132, 5.017, 4.988, 4.969, 4.963, 4.966, 4.958, 4.963, 4.960, 4.961 us, so the scatter
+  after the sixth period is about +-4 ns and the settled figure is 2.9 ns. Cause not isolated and
+  no change made.

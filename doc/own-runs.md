@@ -693,3 +693,16 @@ machine, so these minutes run somewhat above the CPU time.
 The offset bench alone is over twice its budget, and the whole-circuit benches together about
 twice theirs, so the 150 CPU-minutes of the plan are not met (signoff/pending, ci-time).
 
+
+## Step event and fast pedestal (2026-12-24, branch event)
+
+The step bench was rerun at tt with more nodes saved (schematic of the other blocks, extracted
+ca_core, 100 periods, about 30 CPU-minutes). Its widths match the earlier run to the last digit,
+listed below around the event.
+
+| CK rise (us) | 1900 | 1950 | 2000 | 2050 | 2100 | 2150 | 2350 | 2400 | 4950 |
+|---|---|---|---|---|---|---|---|---|---|
+| width (us) | 10.289 | 11.880 | 10.930 | 10.536 | 10.387 | 10.325 | 10.298 | 10.473 | 5.800 |
+
+EQ did not rise in the run. The nl bench at fast gave 4.9604 us of pedestal, 19.641 us of span,
+0.492 % FS of nonlinearity and 2.9 ns over the last periods at dC = 0, as in the CI run of d81b251.
