@@ -3,14 +3,12 @@
 * comp.sp  comparator trip points, delay and noise
 * ------------------------------------------------------------------------------------------------
 
-* vd = INP - INN is driven through 10 kOhm about a common mode of 0.6, 0.85 and 1.1 V. A pass at
-* 0.3 mV/us gives the static trip points, a pass at 9 mV/us (phase A's slope) the delay from vd
-* crossing a trip point to Q at VDD/2. Q carries glue's inputs (5 fF).
-* The noise is an estimate from .noise at the preamplifier's output (1 kHz to 1 GHz) divided by
-* its low-frequency gain, at vd = 0 and a common mode of 0.85 V. The latch's own noise, divided by
-* the preamplifier's gain, is not counted.
+* The noise is the preamplifier's output noise over its low-frequency gain, so the latch's own
+* noise is not counted.
+
 .param vdd=1.8
 .options num_threads=1
+
 Vdd vdd 0 {vdd}
 Iib vdd ib 100n
 Vcm cm 0 0.85

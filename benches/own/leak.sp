@@ -1,19 +1,15 @@
-capwidth leak: differential leakage current of the CA at its inputs and outputs (R4), fast corner
+capwidth leak: differential leakage of ca_core at the fast corner
 * ---------------------------------------------------------------------------------------------
 * leak.sp  leakage of ca_core at the fast corner
 * ---------------------------------------------------------------------------------------------
 
-* ca_core with all bias on, the steered sink currents set to zero (their lines stay connected
-* through the switches), no sensor current (VS at rest), in the three static steering states
-* A (CK = 1, SIM = 1), B (CK = 0, SIM = 1) and C (CK = 0, SIM = 0), EQ off. A bench servo holds
-* vd at 0 with a differential current only; that current is the leakage on CI (on a symmetric
-* schematic: junction and off-switch leakage, plus any systematic imbalance). leak_ci_pa is the
-* largest on CI; leak_pa is that referred to the inputs (x 2, the gain 1/2), the figure held
-* to 7 pA. vos_mv = v(INX) - v(INR) in state A (the summing nodes' mismatch, for mismatch runs).
-* The sinks' own drain junctions in ramp/mdac/pdac are not in this bench.
+* The bench servo's current is the leakage on CI, with any systematic imbalance of the schematic.
+* The sinks' own drain junctions in ramp, mdac and pdac are not in this bench.
+
 .include ../../spice/ca_core.spice
 .param vdd=1.8
 .options num_threads=1
+
 VDD vdd 0 {vdd}
 
 * bias cell, its other outputs into diodes like their users' (ramp, rbuf, comp)
@@ -24,6 +20,7 @@ xlk ibk ibk 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4
 vmca ibca ibca_c 0
 vmcm ibcm ibcm_c 0
 
+* steering state, stepped A, B, C below
 VCK ck0 0 {vdd}
 VCKB ckb0 0 0
 VSIM sim0 0 {vdd}
@@ -34,6 +31,7 @@ RSIM sim0 sim 1k
 RSIMB simb0 simb 1k
 VEQ eq 0 0
 VEQB eqb 0 {vdd}
+* sensor at rest, steered sinks off
 VVS vs 0 0.85
 CX vs inx 0.48p
 CR vs inr 0.19p
@@ -42,9 +40,12 @@ CPR inr 0 1p
 IDI idi 0 0
 IIM im 0 0
 IPD iped 0 0
+
 XCORE vdd 0 ck ckb sim simb eq eqb inx inr idi im iped ibca_c ibcm_c outp outn ca_core
 CLP outp 0 20f
 CLN outn 0 20f
+
+* bench servo holding vd at 0 with a differential current
 EPK perr 0 vol='1e-6*(0-(v(outp)-v(outn)))'
 RPK perr pflt 1e6
 CPK pflt 0 1

@@ -1,16 +1,12 @@
-capwidth rin: input resistance of INX and INR including MODn (R2/R3), at 10 Hz
+capwidth rin: input resistance of INX and INR at 10 Hz
 * ---------------------------------------------------------------------------------------------
 * rin.sp  input resistance of INX and INR
 * ---------------------------------------------------------------------------------------------
 
-* ca_core in a static phase (CK = 1: INX on P through MODn, INR on N; SIM = 0 so that IM sits on
-* N), bench sinks 25 / 10 / 4 nA, the sensor's largest currents as DC (11.5 nA into INX, 4.6 nA
-* into INR): P then carries the smallest common-gate current, 38.5 nA, the highest Rin.
-* vd is held near 0 by a slow bench servo (differential current only). An AC current of 1 A
-* (small-signal) into each input in turn; Rin = |v(in)| at 10 Hz. rin_kohm is the larger.
 .include ../../spice/ca_core.spice
 .param vdd=1.8
 .options num_threads=1
+
 VDD vdd 0 {vdd}
 
 * bias cell, its other outputs into diodes like their users' (ramp, rbuf, comp)
@@ -21,6 +17,7 @@ xlk ibk ibk 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4
 vmca ibca ibca_c 0
 vmcm ibcm ibcm_c 0
 
+* phase A, IM on N, so P carries the least common-gate current (38.5 nA)
 VCK ck 0 {vdd}
 VCKB ckb 0 0
 VSIM sim 0 0
@@ -32,21 +29,28 @@ CX vs inx 0.48p
 CR vs inr 0.19p
 CPX inx 0 1p
 CPR inr 0 1p
+* the sensor's largest currents as DC
 IDCX 0 inx 11.5n
 IDCR 0 inr 4.6n
+* 1 A small-signal into one input at a time, so |v(in)| is Rin
 IACX 0 inx DC 0 AC 1
 IACR 0 inr DC 0 AC 0
+* steered sinks
 IDI idi 0 25n
 IIM im 0 10n
 IPD iped 0 4n
+
 XCORE vdd 0 ck ckb sim simb eq eqb inx inr idi im iped ibca_c ibcm_c outp outn ca_core
 CLP outp 0 20f
 CLN outn 0 20f
+
+* slow bench servo holding vd near 0 with a differential current
 EPK perr 0 vol='1e-6*(0-(v(outp)-v(outn)))'
 RPK perr pflt 1e6
 CPK pflt 0 1
 GPK 0 outp cur='10*v(pflt)'
 GPN outn 0 cur='10*v(pflt)'
+
 .control
 set num_threads=1
 op

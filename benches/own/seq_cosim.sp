@@ -1,23 +1,26 @@
-* seq_cosim: the self-test sequencer (rtl/capwidth_seq.sv) inside ngspice through d_cosim (Icarus)
+* seq_cosim: the self-test sequencer inside ngspice through d_cosim (Icarus)
 * ---------------------------------------------------------------------------------------------
 * seq_cosim.sp  self-test sequencer alone through d_cosim
 * ---------------------------------------------------------------------------------------------
 
-* Needs build/seq/capwidth_seq_cosim.vvp, built from the project root by
-*   iverilog -g2012 -o build/seq/capwidth_seq_cosim.vvp rtl/capwidth_seq.sv benches/seq_cosim_top.sv
-* TCK 4 MHz and CK 20 kHz (CK edges on TCK rising edges) through 1 kOhm with 5 ns edges; an ideal
-* PWM of 11.034 us (the self-test's nominal pulse) 1 ns after each CK fall; START at 10 us. SDO is
-* loaded by 100 fF and decoded here: start bit, then 12 bits MSB first, read on TCK rising edges.
-* Prints count = N (352 expected: 44 TCK falling edges in each of 8 pulses), done, test_us.
+* Needs build/seq/capwidth_seq_cosim.vvp (make cosim). The 11.034 us PWM gives 44 TCK falling
+* edges a pulse, so the expected count is 352.
+
+.param vdd=1.8
+.options num_threads=1
+
 .param vdd=1.8
 .options num_threads=1
 Vdd vdd 0 {vdd}
+
+* clocks and controls through 1 kOhm, 5 ns edges
 Vtck tck0 0 pulse(0 {vdd} 0 5n 5n 120n 250n)
 Rtck tck0 tck 1k
 Ctck tck 0 5f
 Vck ck0 0 pulse(0 {vdd} 0 5n 5n 24.995u 50u)
 Rck ck0 ck 1k
 Cck ck 0 5f
+* ideal PWM, 1 ns after each CK fall
 Vpwm pwm0 0 pulse(0 {vdd} 25.001u 1n 1n 11.034u 50u)
 Rpwm pwm0 pwm 1k
 Cpwm pwm 0 5f
@@ -27,6 +30,8 @@ Crst rst 0 5f
 Vst st0 0 pwl(0 0 10u 0 10.005u {vdd} 12u {vdd} 12.005u 0)
 Rst st0 st 1k
 Cst st 0 5f
+
+* sequencer through Icarus
 Aadc [tck rst st ck pwm] [tck_d rst_d st_d ck_d pwm_d] adc1
 * one threshold at mid-supply: with a band between in_low and in_high each edge passes through X,
 * and Verilog counts 0->X and X->1 as two edges (a first run read 704, twice the count)
@@ -38,6 +43,7 @@ Adac [test_d sdo_d done_d] [test sdo done] dac1
 Csdo sdo 0 100f
 Cdone done 0 100f
 Ctest test 0 100f
+
 .control
 set num_threads=1
 tran 10n 880u 0 20n
@@ -47,6 +53,7 @@ meas tran tst when v(sdo)=vq2 rise=1
 meas tran tdn when v(done)=vq2 rise=1
 meas tran tt1 when v(test)=vq2 rise=1
 meas tran tt0 when v(test)=vq2 fall=1
+* SDO: start bit, then 12 bits MSB first, read mid-tick
 let cnt = 0
 let k = 1
 while k < 13

@@ -1,28 +1,26 @@
-stmux -- both modes of the self-test multiplexer (own bench)
+stmux -- both modes of the self-test multiplexer
 * ---------------------------------------------------------------------------------------------
 * stmux.sp  both modes of the self-test multiplexer
 * ---------------------------------------------------------------------------------------------
 
-* VS_INT is an ideal 0.6 V triangle (rise in CK = 1, fall in CK = 0), VTOP an ideal DC level at
-* its top. CK 20 kHz through 1 kOhm with 5 ns edges, rises at 20, 70, 120, 170 us. TEST rises at
-* 110 us (mid-period) and must act only at the CK rise at 120 us. Load on VS: the sensor at full
-* scale (CX 0.48 pF, CR 0.19 pF) onto INX/INR, 1 pF of pin on VS, INX and INR, the current
-* amplifier's inputs as 50 kOhm. Prints tq_us (when Q changes), lag0_ns (VS behind VS_INT
-* mid-fall, TEST = 0), vt_hold_mv (VT off VTOP, TEST = 0), lag1_ns (VT behind VS_INT, TEST = 1),
-* vs_hold_mv (VS off VTOP, TEST = 1).
+* TEST rises mid-period and must act only at the next CK rise.
 .param vdd=1.8
 .options num_threads=1
 
 VDD vdd 0 {vdd}
+
+* CK and TEST through 1 kOhm
 Vck cks 0 PULSE(0 {vdd} 20u 5n 5n 24.995u 50u)
 Rck cks ck 1k
 Vtest tests 0 PWL(0 0 110u 0 110.005u {vdd})
 Rtest tests test 1k
+* ideal ramp and its top level
 Vvs vsint 0 PULSE({vdd-0.9} {vdd-0.3} 20u 25u 25u 1n 50u)
 Vtop vtop 0 {vdd-0.3}
 
 XS vdd 0 test ck vsint vtop vs vt inx inr stmux
 
+* sensor at full scale, pins, inputs as 50 kOhm
 Cx vs inx 0.48p
 Cr vs inr 0.19p
 Cpv vs 0 1p

@@ -3,25 +3,23 @@
 * supply_parts.sp  ramp and DAC share of the supply figure
 * ---------------------------------------------------------------------------------------------
 
-* bias, ramp, stmux, mdac and pdac as transistors at typical codes; the current amplifier is
-* replaced by bench sources that hold IDI, IM and IPED at a summing node's level (0.5 V). The
-* charges of the last whole period give, through the charge balance
-* IM tau = 1/2 (Q_dI(CK=1) - Q_dI(CK=0) + Q_ped(CK=1)) + dC dVs, the parts of the width that
-* these blocks set:
-*   di_asym_ns   1/2 (Q_dI(CK=1) - Q_dI(CK=0)) / IM, dI's difference between the halves
-*   iped_ns      1/2 Q_ped(CK=1) / IM, the designed pedestal
-*   span_us      0.29 pF * dVs / IM, with dVs the swing of VS
-* The servo starts from the corner's own state and gets 15 periods. Run it at one corner and
-* two supplies (--at vdd=1.62,1.98) and compare.
+* Run at one corner and both supplies (--at vdd=1.62,1.98) and compare. The ramp gets 15 periods
+* from the corner's own start state.
+
 .param vdd=1.8
 .include ../../spice/ramp.spice
 .include ../ramp_ic.inc
 .options num_threads=1
+
 vdd vdd 0 {vdd}
+
+* CK and its complement through 1 kOhm
 vck ckd 0 pulse(0 {vdd} 0 5n 5n {25u-5n} 50u)
 rck ckd ck 1k
 vckb ckbd 0 pulse({vdd} 0 0 5n 5n {25u-5n} 50u)
 rckb ckbd ckb 1k
+
+* blocks at typical codes, unused bias outputs into diodes
 xbias vdd 0 ibr ibb ibca ibcm ibk bias
 xlca ibca ibca 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlcm ibcm ibcm 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -42,6 +40,8 @@ csr vs inr 0.19p
 cpvs vs 0 1p
 
 .tran 20n 800u
+
+* charge balance over the last period: IM tau = 1/2 (Q_dI(CK=1) - Q_dI(CK=0) + Q_ped(CK=1)) + dC dVs
 .meas tran qa integ i(vidi) from=750u to=775u
 .meas tran qb integ i(vidi) from=775u to=800u
 .meas tran qp integ i(viped) from=750u to=775u

@@ -1,17 +1,14 @@
-* trim: mdac and pdac steps into held summing nodes (review R7)
+* trim: mdac and pdac steps into held summing nodes
 * ---------------------------------------------------------------------------------------------
 * trim.sp  mdac and pdac steps
 * ---------------------------------------------------------------------------------------------
 
-* IRM from a bench source of 99 nA; IM and IPED into nodes held at 0.5 V; static trim codes, set by
-* one swept code source (gc, oc) decoded into bits by the bench's B sources.
-* Prints IM at GT = 0 1 7 8 9 14 15 (OT = 16), Iped at OT = 0 1 15 16 17 30 31 (GT = 8), the
-* relative span steps (1 - IM(n)/IM(n+1)), the pedestal steps in % FS, Iped/IM at OT = 16, the
-* IM change over 0.35 to 0.7 V, and the leakage of pdac's five off sets at OT = 0.
 .param vdd=1.8
 .options num_threads=1 abstol=1e-15 reltol=1e-5
+
 Vdd vdd 0 {vdd}
 Irm vdd irm 99n
+
 * trim codes: one source each, decoded to rail-level bits (bench only)
 Vgc gc 0 8
 Voc oc 0 16
@@ -24,11 +21,13 @@ Bot1 ot1 0 V = {vdd}*(floor(floor(v(oc)+0.5)/2) - 2*floor(floor(v(oc)+0.5)/4))
 Bot2 ot2 0 V = {vdd}*(floor(floor(v(oc)+0.5)/4) - 2*floor(floor(v(oc)+0.5)/8))
 Bot3 ot3 0 V = {vdd}*(floor(floor(v(oc)+0.5)/8) - 2*floor(floor(v(oc)+0.5)/16))
 Bot4 ot4 0 V = {vdd}*(floor(floor(v(oc)+0.5)/16) - 2*floor(floor(v(oc)+0.5)/32))
+
 * summing nodes held at 0.5 V
 Vim him 0 0.5
 Vip hip 0 0.5
 Xm vdd 0 irm gt0 gt1 gt2 gt3 him imu mdac
 Xp vdd 0 imu ot0 ot1 ot2 ot3 ot4 hip pdac
+
 .control
 set num_threads=1
 * --- gain code sweep, OT = 16 ---

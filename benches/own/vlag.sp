@@ -3,12 +3,9 @@
 * vlag.sp  integrator lag at the CK fall
 * ------------------------------------------------------------------------------------------------
 
-* Whole circuit as transistors at dC = 0, OT = 31 and GT = 8, so that phase B lasts about 9 us.
-* The last CK fall of the run is read. The phase-B line runs through vd 5 and 8.5 us after it, and
-* v_lag is how far that line, taken back to the CK fall, lies above vd there: the part of vd that
-* phase B loses while the path settles. v_lag_05 is vd's excess over the ideal fall 0.5 us after
-* the CK fall. OT = 31 steps Iped by more than OT = 0 does, so both err high for the narrowest
-* width. The slopes of phases A and B are printed beside them.
+* OT = 31 so that phase B lasts about 9 us. OT = 31 steps Iped by more than OT = 0 does, so the
+* lag read here errs high for the narrowest width.
+
 .param vdd  = 1.8
 .param vsup = {vdd}
 .param dcx  = 0

@@ -902,7 +902,7 @@ ca_core, other blocks schematic), recorded in doc/own-runs.md.
 
 - **A charge kick in phase A at constant pressure (step-event), first look.** The step bench
   rerun at tt with vd, Q, EQ, the clip detector's HB, S and P, the ramp's VR, VH, VH1, VS and CKB
-  saved (benches/own/step.sp, run of 2026-12-24 in /tmp/event/step1) repeats the event exactly:
+  saved (benches/own/step.sp, run of 2026-12-24) repeats the event exactly:
   period 40 (CK rise at 1950 us, pulse from 1975 us) gives 11.880 us against 10.29 us, then 10.930,
   10.536, 10.387, 10.325 us, and period 49 gives 10.473 us. EQ has no rise in the whole run, HB,
   S and P follow their usual sequence, and VR, VS and VH match the period before to 0.1 mV. Q
@@ -912,8 +912,56 @@ ca_core, other blocks schematic), recorded in doc/own-runs.md.
   phase A just after Q rises, from inside the drawn core or the comparator's load on vd, and not
   from the clip detector or the ramp. Cause not isolated: the core's internal nodes (summing
   nodes, MODn's drains, the CMFB) were not saved in this run. No change made.
-- **Fast pedestal scatter, first look.** The nl bench at fast (run of 2026-12-24 in
-  /tmp/event/nlfast, schematic of the other blocks, extracted ca_core, Sparse) gives at dC = 0 the
+- **Fast pedestal scatter, first look.** The nl bench at fast (run of 2026-12-24, schematic of the other blocks, extracted ca_core, Sparse) gives at dC = 0 the
   widths 5.132, 5.017, 4.988, 4.969, 4.963, 4.966, 4.958, 4.963, 4.960, 4.961 us, so the scatter
   after the sixth period is about +-4 ns and the settled figure is 2.9 ns. Cause not isolated and
   no change made.
+
+## CMFB compensation and phase B's slope (branch phaseb, not merged)
+
+Figures from `signoff sim` of the cmfb bench (schematic, biased from the bias cell) on
+2026-12-24, at tt, slow and fast. Before any change the bench gave 53.7, 56.6 and 50.8 deg at
+vd = 0 (gm_cm 0.52, 0.39 and 0.60 uS).
+
+- **Output capacitors halved with a four-unit diode, not kept.** Cause of the slow phase B: the
+  1.8 pF from each output to VSS sets the CMFB's crossing but loads CI by 0.9 pF. Change: 0.9 pF
+  (21 x 21 um) per output, the VCMFB diode doubled to four W 1 / L 20 units and the fold to
+  W 1.4. Result: 46.0, 48.1 and 43.2 deg at vd = 0, worse than before, because the fold and the
+  diode doubled together leave the mid-band gain unchanged while the sink gate line (now
+  480 um2 of gate) slowed in proportion.
+- **Faster sink gate line, kept.** The loop's gain from the common mode to the sinks does not
+  depend on the diode's size, because the outputs integrate the common mode and the diode's ratio
+  to the sinks sets no current. The diode is now six units of three W 0.5 / L 5 devices in series
+  (six sinks' W/L in 45 um2 of gate against 120 um2 before) with the fold at W 4.2, so the diode
+  carries about 0.4 uA and the second pole moves up about fourfold. With 1.8 pF kept on each
+  output (eight units of W 0.5 / L 10, fold W 2.8): 74.3, 74.1 and 73.7 deg at vd = 0. Output
+  capacitors against margin at vd = 0 with the six short units: 0.88 pF (21 x 21 um) 66.5, 65.5,
+  66.0 deg; 0.65 pF (18 x 18 um) 59.6, 58.5, 59.0 deg; kept 1.05 pF (23 x 23 um) 70.0, 69.1,
+  69.5 deg at tt, slow and fast, 80 to 81 deg at the ends of the swing. gm_cm is 0.37 to 0.40 uS
+  and the common mode moves 109 to 165 mV to the ends of the swing. The capacitance across the
+  outputs falls from about 1.1 to about 0.75 pF, which should bring phase B near 21 mV/us at tt.
+  Not yet run: the whole circuit (nl, noise, narrow, pins), so phase B's slope, the narrow
+  pulse at slow and the pin figures are unmeasured on this revision, and benches/start.inc still
+  starts vd from the old integrating capacitance (0.913 pF).
+  The revision stays on its branch: without a whole-circuit run it could not be taken into the
+  sign-off before this stop. The variant with 1.8 pF kept on each output (74 deg at vd = 0) leaves
+  phase B, the swing of vd and the start state as they are, so it is the smaller step for
+  cmfb_stability alone.
+
+## Ramp servo over mismatch, baseline (2026-12-24)
+
+- **Swing spread repeated, cause estimated.** The servo bench at slow over 40 seeds (schematic,
+  `signoff sim signoff/capwidth.toml servo --corner slow --samples 40 -j 3`) gives a last swing of
+  0.447 to 1.123 V (mean 0.631, sigma 0.133 V), 28 seeds outside 0.54 to 0.66 V, and 21 seeds
+  settling after more than 10 periods (seeds 15, 26, 33 and 34 still moving at period 15). The
+  replica capacitance that the bench derives from the replica's slope spans 0.41 to 0.52 pF, about
+  5 % sigma. From the kit's mismatch coefficients the pump's Idn/Iup ratio (low-threshold PMOS
+  1/4 units and an NMOS 1/4 mirror at 2.6 to 5 nA, weak inversion) has a sigma near 25 %, which
+  the swing follows one to one. The replica unit against Cramp's four units gives about 5 %, the
+  replica clamp about 2.6 % and the comparator's input pair about 2 %. No change has been
+  simulated yet, so none of the three attempts is used.
+- **Windup after a CK stop, cause estimated.** While CK is held low the pump's down current keeps
+  pulling the hold node VH1 once the replica has crossed, until it rails, and at the restart that
+  charge is shared into the second hold capacitor. A fix needs the pump to stop after a bounded
+  time without a CK edge. The windup bench's case 3 at tt ran to its end on 2026-12-24 but its
+  post printed no figure, so its last recorded figures are those of 2026-12-23. Not mended.

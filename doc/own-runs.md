@@ -18,7 +18,8 @@ otherwise. Corners: tt 1.8 V 27 C; slow ss 1.62 V -40 C res/cap high; fast ff 1.
 
 Differential leakage on the current amplifier's inputs and outputs, ca + cmfb with bench sinks:
 7.8 pA in the worst steering state (1.7, 3.9 and 2.4 pA in states A, B, C; 3.9 pA on CI). The
-budget is 7 pA: **over by 0.8 pA** (about 0.04 % FS a period). The sinks of ramp, mdac and pdac are
+budget is 7 pA: **over by 0.8 pA** (about 0.04 % FS a period). A rerun on 2026-12-24 (schematic ca_core,
+bias from the bias cell) gives 8.3 pA, with 4.15, 2.37 and 3.56 pA on CI in states A, B and C. The sinks of ramp, mdac and pdac are
 not in this bench; pdac's own off-leakage at ff 85 C is 9.4 pA (`make trim`), 4 % of its LSB.
 
 ## 3. R5: servo settling (`make servo`)
