@@ -255,3 +255,15 @@ about threefold with the same count, and the temperature bench runs the ends of 
 CI run of d81b251 took 58.6 minutes, over the aim of 30 (ci-time). The fast corner's pedestal point
 scatters by about +-8 ns from period to period, at the edge of the 10 ns settled rule
 (fast-pedestal-scatter). The figures of the CI run are in the README's results table.
+
+9. State after the first looks at the open rows
+================================================
+
+The constant-pressure error of the step bench (step-event) is reproduced exactly by a rerun that
+saves the comparator, the clip detector and the ramp. It is no false equalising pulse and no ramp
+event: vd gains about 21 mV in phase A from 0.5 us after Q trips, so its source lies in the core
+or the comparator's load, and the next run saves the core's nodes around 1960 us. The ramp servo's
+spread over 40 seeds at slow (ramp-mismatch) is repeated, with the pump's weak-inversion current
+ratio as the estimated main term. A CMFB with a faster sink gate line meets the 60 deg margin on
+the schematic bench, but is held on its branch until the whole circuit has run on it. The leakage
+of the current amplifier at fast (8.3 pA against 7) is listed as missed.

@@ -694,8 +694,7 @@ machine, so these minutes run somewhat above the CPU time.
 The offset bench alone is over twice its budget, and the whole-circuit benches together about
 twice theirs, so the 150 CPU-minutes of the plan are not met (signoff/pending, ci-time).
 
-
-## Step event and fast pedestal (2026-12-24, branch event)
+## 25. Step event and fast pedestal (2026-12-24)
 
 The step bench was rerun at tt with more nodes saved (schematic of the other blocks, extracted
 ca_core, 100 periods, about 30 CPU-minutes). Its widths match the earlier run to the last digit,
