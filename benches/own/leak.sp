@@ -80,6 +80,7 @@ end
 if abs(leak_c_pa) > leak_ci_pa
   let leak_ci_pa = abs(leak_c_pa)
 end
+* referred to the inputs through the gain of 1/2
 let leak_pa = 2*leak_ci_pa
 print leak_a_pa leak_b_pa leak_c_pa leak_ci_pa leak_pa
 .endc
